@@ -71,10 +71,4 @@ XMS1     ct_sw  s1     vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ 1.5 kohm 
 * ----------------------------------------------------------------------------
 XMSRST   vdac   rst    vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ tau 10 ns with the array at ss, 0 C
 
-* ----------------------------------------------------------------------------
-* Wiring
-* ----------------------------------------------------------------------------
-Cwire_vdac   vdac   vss 3f      $ estimated wire load, top-plate route over the array and to cmp
-Cwire_ct_top ct_top vss 0.3f    $ estimated wire load, Ct to S2
-
 .ends dac_core
