@@ -67,6 +67,8 @@ Xcmp2    inp2 inn2 lclk rst dout2 vdd2 0 cmp
 .control
 save v(lclk) v(vdd1) v(dout0) v(dout1) v(dout2) i(vsupply0) i(vsupply1) i(vsupply2)
 + v(xcmp0.latp) v(xcmp0.latn) v(xcmp1.latp) v(xcmp1.latn) v(xcmp2.latp) v(xcmp2.latn)
++ v(xcmp0.outp) v(xcmp0.outn) v(xcmp1.outp) v(xcmp1.outn) v(xcmp2.outp) v(xcmp2.outn)
++ v(inp0) v(inn0) v(inp1) v(inn1) v(inp2) v(inn2)
 tran 0.2n 3000n 0 0.5n
 
 let half     = v(vdd1)[0] / 2
@@ -83,9 +85,18 @@ let split0 = abs(v(xcmp0.latp) - v(xcmp0.latn))
 let split1 = abs(v(xcmp1.latp) - v(xcmp1.latn))
 let split2 = abs(v(xcmp2.latp) - v(xcmp2.latn))
 
+* preamplifier gain at the strobe
+let spread0 = v(xcmp0.outp) - v(xcmp0.outn)
+let spread1 = v(xcmp1.outp) - v(xcmp1.outn)
+let spread2 = v(xcmp2.outp) - v(xcmp2.outn)
+let input0  = v(inp0) - v(inn0)
+let input1  = v(inp1) - v(inn1)
+let input2  = v(inp2) - v(inn2)
+
 let wrong_decisions = 0
 let held_wrong      = 0
 let decide_ns_max   = 0
+let strobe_gain_min = 1e3
 let step = 0
 while step lt 6
   let t_clock  = step * 500n + 375n
@@ -98,6 +109,13 @@ while step lt 6
       let decide_ns_max = decide_ns
     end
     meas tran d_strobe find v(dout{$unit}) at=$&t_strobe
+    unlet d_spread d_input
+    meas tran d_spread find spread{$unit} at=$&t_clock
+    meas tran d_input  find input{$unit}  at=$&t_clock
+    let strobe_gain = d_spread / d_input
+    if strobe_gain lt strobe_gain_min
+      let strobe_gain_min = strobe_gain
+    end
     let bit = d_strobe gt half
     if bit ne expected[$&step]
       let wrong_decisions = wrong_decisions + 1
@@ -121,7 +139,7 @@ let supply_ua_250mv = -1e6 * i_supply_250mv
 let supply_ua_500mv = -1e6 * i_supply_500mv
 let supply_uw_250mv = supply_ua_250mv * 2 * half
 
-print decide_ns_max wrong_decisions held_wrong
+print decide_ns_max wrong_decisions held_wrong strobe_gain_min
 print supply_ua_0v supply_ua_250mv supply_ua_500mv supply_uw_250mv
 .endc
 

@@ -2,25 +2,40 @@ cmp_noise: comparator input-referred noise at three input levels
 * ============================================================================
 * cmp_noise.sp  -  Comparator noise, gain and input pair headroom
 * ============================================================================
-* ngspice has no periodic noise analysis, so this figure is an estimate from
-* .noise with the latch held in reset (lclk low) and the output equalizer open
-* (rst low). The source resistors are noiseless because the hold capacitor's
-* kT/C noise is budgeted separately.
+* ngspice has no periodic noise analysis, so both terms are estimates from
+* .noise. The preamplifier term is its output noise with the latch in reset
+* and the equalizer open, divided by the low-frequency gain. The latch term
+* is the differential drain current noise of the StrongARM input stage,
+* integrated over the time its drains take to reach the turn-on of the
+* cross-coupled PMOS, divided by the charge gm*T that a signal gains in the
+* same time and by the preamplifier gain. It assumes that gm and the noise
+* density hold their values at half the turn-on level over that time, and
+* that noise added once regeneration has started is negligible. The source
+* resistors are noiseless because the hold capacitor's kT/C noise is budgeted
+* separately.
 
 .include $ROOT/spice/cmp.sp
 
 * ----------------------------------------------------------------------------
-* Supply and clock
+* Supply and clocks
 * ----------------------------------------------------------------------------
 Vsupply  vsupply 0 {vdd}
 Rsupply0 vsupply vdd0 10
 Rsupply1 vsupply vdd1 10
 Rsupply2 vsupply vdd2 10
+Rsupply3 vsupply vdd3 10
+Rsupply4 vsupply vdd4 10
+Rsupply5 vsupply vdd5 10
 
-Vclock   clock 0 0
+* latch clock low for .op and .noise, one strobe in the transient
+Vclock   clock 0 pulse(0 {vdd} 5n 1n 1n 60n 200n)
 Rclock   clock lclk 200
 Vreset   reset 0 0
 Rreset   reset rst  200
+
+* latch clock held high for the integration operating point
+Vstrobe  strobe 0 {vdd}
+Rstrobe  strobe lclk_on 200
 
 * ----------------------------------------------------------------------------
 * Inputs at 0, 0.25 and 0.5 V
@@ -52,10 +67,60 @@ Cdac2    inn2  0    4.8p
 Xcmp2    inp2 inn2 lclk rst dout2 vdd2 0 cmp
 
 * ----------------------------------------------------------------------------
+* Latch integration operating points
+* ----------------------------------------------------------------------------
+* The latch inputs are held at the preamplifier's operating point, the
+* integrating nodes at half the turn-on level of the cross-coupled PMOS and
+* the latch sides at ground, as in the first part of a decision. The held
+* nodes take the preamplifier's noise, which the first term counts, and the
+* current-sensing sources give the integrating nodes' currents as voltages
+* (1 V per A).
+Xlat0    inp0 inn0 lclk_on rst dout3 vdd3 0 cmp
+Vgatep0  xlat0.outp 0 dc 0.25 ac  0.5
+Vgaten0  xlat0.outn 0 dc 0.25 ac -0.5
+Vdrainp0 xlat0.dp   0 dc 0.25
+Vdrainn0 xlat0.dn   0 dc 0.25
+Vsidep0  xlat0.latp 0 dc 0
+Vsiden0  xlat0.latn 0 dc 0
+Hsensep0 sensep0 0 Vdrainp0 1
+Hsensen0 sensen0 0 Vdrainn0 1
+
+Xlat1    inp1 inn1 lclk_on rst dout4 vdd4 0 cmp
+Vgatep1  xlat1.outp 0 dc 0.25 ac  0.5
+Vgaten1  xlat1.outn 0 dc 0.25 ac -0.5
+Vdrainp1 xlat1.dp   0 dc 0.25
+Vdrainn1 xlat1.dn   0 dc 0.25
+Vsidep1  xlat1.latp 0 dc 0
+Vsiden1  xlat1.latn 0 dc 0
+Hsensep1 sensep1 0 Vdrainp1 1
+Hsensen1 sensen1 0 Vdrainn1 1
+
+Xlat2    inp2 inn2 lclk_on rst dout5 vdd5 0 cmp
+Vgatep2  xlat2.outp 0 dc 0.25 ac  0.5
+Vgaten2  xlat2.outn 0 dc 0.25 ac -0.5
+Vdrainp2 xlat2.dp   0 dc 0.25
+Vdrainn2 xlat2.dn   0 dc 0.25
+Vsidep2  xlat2.latp 0 dc 0
+Vsiden2  xlat2.latn 0 dc 0
+Hsensep2 sensep2 0 Vdrainp2 1
+Hsensen2 sensen2 0 Vdrainn2 1
+
+* ----------------------------------------------------------------------------
 * Analyses
 * ----------------------------------------------------------------------------
 .control
 set filetype=binary
+
+setplot const
+let gains      = vector(3)
+let noises     = vector(3)
+let turn_on    = vector(3)
+let window     = vector(3)
+let latch_gm   = vector(3)
+let latch_in   = vector(3)
+let latch_term = vector(3)
+let outp_level = vector(3)
+let outn_level = vector(3)
 
 * input pair headroom
 op
@@ -64,34 +129,121 @@ let vds_margin_250mv = v(xcmp1.cs) - v(xcmp1.outn) - @n.xcmp1.xmp1.nsg13_lv_pmos
 let vds_margin_500mv = v(xcmp2.cs) - v(xcmp2.outn) - @n.xcmp2.xmp1.nsg13_lv_pmos[vdss]
 let tail_margin_500mv = v(vdd2) - v(xcmp2.cs) - @n.xcmp2.xmpt.nsg13_lv_pmos[vdss]
 print vds_margin_0v vds_margin_250mv vds_margin_500mv tail_margin_500mv
+foreach unit 0 1 2
+  let const.outp_level[$unit] = v(xcmp{$unit}.outp)
+  let const.outn_level[$unit] = v(xcmp{$unit}.outn)
+end
 
 * differential gain at 1 kHz
 ac dec 10 1k 10k
-let gain_0v    = mag(v(xcmp0.outp) - v(xcmp0.outn))[0]
-let gain_250mv = mag(v(xcmp1.outp) - v(xcmp1.outn))[0]
-let gain_500mv = mag(v(xcmp2.outp) - v(xcmp2.outn))[0]
+foreach unit 0 1 2
+  let const.gains[$unit] = mag(v(xcmp{$unit}.outp) - v(xcmp{$unit}.outn))[0]
+end
+
+* preamplifier output noise, referred through the gain
+foreach unit 0 1 2
+  noise v(xcmp{$unit}.outp, xcmp{$unit}.outn) vhold{$unit} dec 20 1k 1g
+  let const.noises[$unit] = 1e3 * onoise_total / const.gains[$unit]
+end
+
+* latch inputs at the preamplifier levels, turn-on of the cross-coupled PMOS
+* found with its source at that level
+setplot const
+foreach unit 0 1 2
+  let level = outp_level[$unit]
+  alter vgatep{$unit} dc = $&level
+  let level = outn_level[$unit]
+  alter vgaten{$unit} dc = $&level
+end
+op
+foreach unit 0 1 2
+  let level = abs(@n.xlat{$unit}.xmlp1.nsg13_lv_pmos[vth])
+  alter vdrainp{$unit} dc = $&level
+  alter vdrainn{$unit} dc = $&level
+end
+op
+foreach unit 0 1 2
+  let const.turn_on[$unit] = abs(@n.xlat{$unit}.xmlp1.nsg13_lv_pmos[vth])
+end
+
+* integration time: the integrating nodes from 10 mV to the turn-on level,
+* taken from one strobe of the same comparator with balanced inputs
+tran 5p 60n 0 10p
+foreach unit 0 1 2
+  let drains{$unit} = (v(xcmp{$unit}.dp) + v(xcmp{$unit}.dn)) / 2
+  let level = const.turn_on[$unit]
+  meas tran t_start{$unit} when drains{$unit}=0.01 rise=1 from=5n
+  meas tran t_end{$unit} when drains{$unit}=$&level rise=1 from=5n
+  let const.window[$unit] = t_end{$unit} - t_start{$unit}
+end
+
+* integrating nodes at half the turn-on level
+setplot const
+foreach unit 0 1 2
+  let level = turn_on[$unit] / 2
+  alter vdrainp{$unit} dc = $&level
+  alter vdrainn{$unit} dc = $&level
+end
+op
+
+* differential transconductance of the latch input stage
+ac dec 10 1k 10k
+foreach unit 0 1 2
+  let const.latch_gm[$unit] = mag(v(sensep{$unit}) - v(sensen{$unit}))[0]
+end
+
+* The integrator over T is replaced by T^2/(1+(pi f T)^2), a single pole of
+* the same DC gain and noise bandwidth, which a log grid samples well. Its
+* band reaches far above 1 GHz while T is short, so this sweep goes to 100 GHz.
+foreach unit 0 1 2
+  noise v(sensep{$unit}, sensen{$unit}) vgatep{$unit} dec 20 1k 100g
+  setplot previous
+  let span = const.window[$unit]
+  let weighted = onoise_spectrum^2 * span^2 / (1 + (pi * frequency * span)^2)
+  let points = length(weighted)
+  let steps = (weighted[0,points-2] + weighted[1,points-1]) / 2 * (frequency[1,points-1] - frequency[0,points-2])
+  let charge = sqrt(mean(steps) * (points - 1))
+  let const.latch_in[$unit] = 1e3 * charge / (const.latch_gm[$unit] * span)
+  let const.latch_term[$unit] = const.latch_in[$unit] / const.gains[$unit]
+end
+
+setplot const
+let gain_0v    = gains[0]
+let gain_250mv = gains[1]
+let gain_500mv = gains[2]
 print gain_0v gain_250mv gain_500mv
-setplot const
-let gains = vector(3)
-let gains[0] = ac1.gain_0v
-let gains[1] = ac1.gain_250mv
-let gains[2] = ac1.gain_500mv
-let noises = vector(3)
 
-* integrated output noise, referred through the gain
-noise v(xcmp0.outp, xcmp0.outn) vhold0 dec 20 1k 1g
-let const.noises[0] = 1e3 * onoise_total / const.gains[0]
-noise v(xcmp1.outp, xcmp1.outn) vhold1 dec 20 1k 1g
-let const.noises[1] = 1e3 * onoise_total / const.gains[1]
-noise v(xcmp2.outp, xcmp2.outn) vhold2 dec 20 1k 1g
-let const.noises[2] = 1e3 * onoise_total / const.gains[2]
-
-setplot const
 let noise_0v_mv    = noises[0]
 let noise_250mv_mv = noises[1]
 let noise_500mv_mv = noises[2]
-let input_noise_mv = vecmax(noises)
 print noise_0v_mv noise_250mv_mv noise_500mv_mv
+
+let latch_window_ns_0v    = 1e9 * window[0]
+let latch_window_ns_250mv = 1e9 * window[1]
+let latch_window_ns_500mv = 1e9 * window[2]
+let latch_at_latch_mv_0v    = latch_in[0]
+let latch_at_latch_mv_250mv = latch_in[1]
+let latch_at_latch_mv_500mv = latch_in[2]
+print latch_window_ns_0v latch_window_ns_250mv latch_window_ns_500mv
+print latch_at_latch_mv_0v latch_at_latch_mv_250mv latch_at_latch_mv_500mv
+
+* a term that came out empty, zero or not finite stops the run
+let valid = 1
+foreach unit 0 1 2
+  let term_ok = (noises[$unit] gt 0) & (noises[$unit] lt 1e3)
+  let term_ok = term_ok & (latch_term[$unit] gt 0) & (latch_term[$unit] lt 1e3)
+  let term_ok = term_ok & (window[$unit] gt 0) & (gains[$unit] gt 0)
+  let valid = valid & term_ok
+end
+if valid eq 0
+  echo "cmp_noise: a noise term could not be computed"
+  quit 1
+end
+
+let preamp_noise_mv = vecmax(noises)
+let latch_noise_mv  = vecmax(latch_term)
+let input_noise_mv  = sqrt(preamp_noise_mv^2 + latch_noise_mv^2)
+print preamp_noise_mv latch_noise_mv
 print input_noise_mv
 .endc
 

@@ -7,13 +7,9 @@
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-* reference current
-XRB    vdd   nbias vss rhigh        w=0.5u l=42u  b=15          ; 2 Mohm, 0.44 uA at tt
-XMNB   nbias nbias vss vss sg13_lv_nmos w=4u  l=4u  ng=1        ; long channel, weak inversion
-
-* tail reference
-XMNR   pbias nbias vss vss sg13_lv_nmos w=4u  l=4u  ng=1        ; copies 1.3x, its drain sits 0.57 V above nbias
+* tail reference, one branch
 XMPB   pbias pbias vdd vdd sg13_lv_pmos w=2u  l=1u  ng=1        ; unit finger of the tail
+XRB    pbias vss   vss rhigh        w=0.5u l=26u  b=15          ; 1.4 Mohm, 0.58 uA at tt
 
 * ----------------------------------------------------------------------------
 * Preamplifier
@@ -22,20 +18,16 @@ XMPB   pbias pbias vdd vdd sg13_lv_pmos w=2u  l=1u  ng=1        ; unit finger of
 XMPT   cs    pbias vdd vdd sg13_lv_pmos w=36u l=1u  ng=18       ; 18 units, 10.5 uA at tt
 
 * input pair, n-well on the common source
-XMP1   outn  inp   cs  cs  sg13_lv_pmos w=4u  l=0.3u ng=2       ; smallest that meets noise at ff, sets the vdac load
+XMP1   outn  inp   cs  cs  sg13_lv_pmos w=4u  l=0.3u ng=2       ; width held by its Cgd on vdac, L by the tail headroom
 XMP2   outp  inn   cs  cs  sg13_lv_pmos w=4u  l=0.3u ng=2
 
 * diode loads
-XMD1   outn  outn  vss vss sg13_lv_nmos w=24u l=1u  ng=12       ; weak inversion, 1 um for output resistance
-XMD2   outp  outp  vss vss sg13_lv_nmos w=24u l=1u  ng=12
+XMD1   outn  outn  vss vss sg13_lv_nmos w=36u l=1.5u ng=12      ; weak inversion, gates are the output load
+XMD2   outp  outp  vss vss sg13_lv_nmos w=36u l=1.5u ng=12
 
 * current sinks gated by the opposite output
-XMX1   outn  outp  vss vss sg13_lv_nmos w=21.6u l=1u ng=12      ; 0.9 of the diode, gain about 5
-XMX2   outp  outn  vss vss sg13_lv_nmos w=21.6u l=1u ng=12
-
-* output load
-XCL1   outn  vss   cap_cmim w=7u  l=7u                          ; 75 fF, with the load gates sets the noise bandwidth
-XCL2   outp  vss   cap_cmim w=7u  l=7u
+XMX1   outn  outp  vss vss sg13_lv_nmos w=32.4u l=1.5u ng=12    ; 0.9 of the diode, gain about 4.5
+XMX2   outp  outn  vss vss sg13_lv_nmos w=32.4u l=1.5u ng=12
 
 * ----------------------------------------------------------------------------
 * Output equalizer
@@ -67,15 +59,25 @@ XMCP   lclkb lclk  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 XMCN   lclkb lclk  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * tail and input pair
-XMLT   lt    lclkb vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=2
-XMLI1  dp    outn  lt  vdd sg13_lv_pmos w=2u   l=0.13u ng=2     ; gates near 0.25 V, fully on
-XMLI2  dn    outp  lt  vdd sg13_lv_pmos w=2u   l=0.13u ng=2
+XMLT   lt    lclkb vdd vdd sg13_lv_pmos w=0.5u l=1u    ng=1     ; limits the integrating current
+XMLI1  dp    outn  lt  vdd sg13_lv_pmos w=8u   l=0.13u ng=8     ; wide for gm/I at the limited current
+XMLI2  dn    outp  lt  vdd sg13_lv_pmos w=8u   l=0.13u ng=8
+
+* integrating capacitors
+XCDP   dp    vss   cap_cmim w=8u l=8u                           ; 97 fF, sets the integration time
+XCDN   dn    vss   cap_cmim w=8u l=8u
 
 * cross-coupled pairs
-XMLP1  latp  latn  dp  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-XMLP2  latn  latp  dn  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XMLP1  latp  latn  dp  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XMLP2  latn  latp  dn  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
 XMLN1  latp  latn  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMLN2  latn  latp  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* The latch sides carry a quarter of the integrating capacitance. Without
+* it the charge on dp and dn slews them so fast at turn-on that the decision
+* followed the time step of the simulation, at reltol 1e-4 and 0.12 mV input.
+XCLP   latp  vss   cap_cmim w=4u l=4u                           ; 25 fF
+XCLN   latn  vss   cap_cmim w=4u l=4u
 
 * reset to ground
 XMR1   dp    lclkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
