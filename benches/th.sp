@@ -1,31 +1,136 @@
-Spidra th: hold droop with the input moved after sampling
+Spidra th: hold droop, pedestal, settling and the hold-gate rails
 * ============================================================================
-* th.sp  -  Hold droop with the input moved after sampling
+* th.sp  -  Hold droop, pedestal and hold-gate rails of th
 * ============================================================================
 
 .include $ROOT/spice/th.sp
 .param vdd=1.2 vref=0.5
 .param vsample=0.25 vafter=0
 
-* supplies and sources
-Vdd  vdd_s 0 {vdd}
+* ----------------------------------------------------------------------------
+* Supply, clock, input and track
+* ----------------------------------------------------------------------------
+* The supply starts from zero, so the rail figures cover the pumps' start-up.
+* Frame 1 holds 0 V, steps the input to full scale and tracks it for the
+* 1.25 us window of 5-bit mode. Frame 2 tracks vsample for 23 clocks, holds it
+* at 10.25 us and then moves the input to vafter for a 10-bit conversion.
+Vdd  vdd_s 0 pwl(0 0 0.5u {vdd})
 Rdd  vdd_s vdd 10
-Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
+Vclk clk_s 0 pulse(0 {vdd} 0.6u 1n 1n 124n 250n)
 Rclk clk_s clk 200
-Vin  vin_s 0 pwl(0 {vsample} 6.3u {vsample} 6.31u {vafter})
+Vin  vin_s 0 pwl(0 0 2.2u 0 2.21u 0.5 4.5u 0.5 4.51u {vsample}
++                10.55u {vsample} 10.56u {vafter})
 Rin  vin_s vin 10k
-Vtrk trk_s 0 pwl(0 {vdd} 6.001u {vdd} 6.002u 0)
+Vtrk trk_s 0 pwl(0 0 0.5u {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd}
++                4.25u {vdd} 4.251u 0 4.5u 0 4.501u {vdd} 10.25u {vdd} 10.251u 0)
 Rtrk trk_s track 200
 
 * device under test, array load as 32 units
-Xth vin vhold vdac track clk vdd 0 th
+Xth  vin vhold vdac track clk vdd 0 th
 Xarr vdac 0 cap_cmim w=56.6u l=56.6u
 
-* 40 clocks of conversion after the sample
-.tran 2n 16.3u
-.meas tran held  find v(vhold) at=6.25u
-.meas tran later find v(vhold) at=16.25u
-.meas tran vneg_v find v(xth.vneg) at=16.25u
-.meas tran pedestal_lsb param='(held-vsample)/(vref/1024)'
-.meas tran hold_droop_lsb param='abs(later-held)/(vref/1024)'
+* ----------------------------------------------------------------------------
+* Junction reading check
+* ----------------------------------------------------------------------------
+* The forward current of the vneg junctions is read from the model's own
+* junction currents. A 0.5 um device with its source at -0.5 V and its body
+* through a sense source checks that reading at the corner of every run.
+Vchk_s chk_s 0 -0.5
+Vchk_b chk_b 0 0
+Xchk   0 chk_s chk_s chk_b sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* constants for the control section
+Vlsb    lsb_n    0 {vref/1024}
+Vsample sample_n 0 {vsample}
+
+.tran 2n 20.55u
+
+.control
+save v(vdd) v(vhold) v(xth.vneg) v(xth.vgh) v(xth.px) v(xth.py) v(lsb_n) v(sample_n) i(vchk_b)
+save @n.xchk.nsg13_lv_nmos[ijsbot] @n.xchk.nsg13_lv_nmos[ijsgat] @n.xchk.nsg13_lv_nmos[ijssti]
+save @n.xth.xmls_na.nsg13_lv_nmos[ijsbot] @n.xth.xmls_na.nsg13_lv_nmos[ijsgat] @n.xth.xmls_na.nsg13_lv_nmos[ijssti]
+save @n.xth.xmls_na.nsg13_lv_nmos[ijdbot] @n.xth.xmls_na.nsg13_lv_nmos[ijdgat] @n.xth.xmls_na.nsg13_lv_nmos[ijdsti]
+save @n.xth.xmls_na2.nsg13_lv_nmos[ijsbot] @n.xth.xmls_na2.nsg13_lv_nmos[ijsgat] @n.xth.xmls_na2.nsg13_lv_nmos[ijssti]
+save @n.xth.xmls_na2.nsg13_lv_nmos[ijdbot] @n.xth.xmls_na2.nsg13_lv_nmos[ijdgat] @n.xth.xmls_na2.nsg13_lv_nmos[ijdsti]
+save @n.xth.xmls_nb.nsg13_lv_nmos[ijsbot] @n.xth.xmls_nb.nsg13_lv_nmos[ijsgat] @n.xth.xmls_nb.nsg13_lv_nmos[ijssti]
+save @n.xth.xmls_nb.nsg13_lv_nmos[ijdbot] @n.xth.xmls_nb.nsg13_lv_nmos[ijdgat] @n.xth.xmls_nb.nsg13_lv_nmos[ijdsti]
+save @n.xth.xmls_nb2.nsg13_lv_nmos[ijsbot] @n.xth.xmls_nb2.nsg13_lv_nmos[ijsgat] @n.xth.xmls_nb2.nsg13_lv_nmos[ijssti]
+save @n.xth.xmls_nb2.nsg13_lv_nmos[ijdbot] @n.xth.xmls_nb2.nsg13_lv_nmos[ijdgat] @n.xth.xmls_nb2.nsg13_lv_nmos[ijdsti]
+save @n.xth.xmg_n.nsg13_lv_nmos[ijsbot] @n.xth.xmg_n.nsg13_lv_nmos[ijsgat] @n.xth.xmg_n.nsg13_lv_nmos[ijssti]
+save @n.xth.xmg_n.nsg13_lv_nmos[ijdbot] @n.xth.xmg_n.nsg13_lv_nmos[ijdgat] @n.xth.xmg_n.nsg13_lv_nmos[ijdsti]
+save @n.xth.xmgd_n.nsg13_lv_nmos[ijsbot] @n.xth.xmgd_n.nsg13_lv_nmos[ijsgat] @n.xth.xmgd_n.nsg13_lv_nmos[ijssti]
+save @n.xth.xmgd_n.nsg13_lv_nmos[ijdbot] @n.xth.xmgd_n.nsg13_lv_nmos[ijdgat] @n.xth.xmgd_n.nsg13_lv_nmos[ijdsti]
+run
+
+* ----------------------------------------------------------------------------
+* Hold figures
+* ----------------------------------------------------------------------------
+let lsb     = v(lsb_n)[0]
+let vsample = v(sample_n)[0]
+meas tran tracked find v(vhold) at=4.249u
+meas tran held    find v(vhold) at=10.5u
+meas tran later   find v(vhold) at=20.5u
+let settle_5bit_lsb = (0.5 - tracked)/lsb
+let pedestal_lsb    = (held - vsample)/lsb
+let hold_droop_lsb  = abs(later - held)/lsb
+print settle_5bit_lsb pedestal_lsb hold_droop_lsb
+
+* ----------------------------------------------------------------------------
+* Rails, start-up included
+* ----------------------------------------------------------------------------
+meas tran vneg_v find v(xth.vneg) at=20.5u
+meas tran vgh_v  find v(xth.vgh)  at=20.5u
+let span = v(vdd) - v(xth.vneg)
+meas tran rail_span_v max span
+let drive = -v(xth.px)
+let drive_other = -v(xth.py)
+meas tran switch_gate_px_v max drive
+meas tran switch_gate_py_v max drive_other
+
+* ----------------------------------------------------------------------------
+* Forward current of the vneg junctions
+* ----------------------------------------------------------------------------
+* Every source and drain junction of the NMOS devices that switch to vneg is
+* summed where it conducts forward, and the largest sum over the run is the
+* figure. No figure is printed unless the reading matches the sense source of
+* the check device within 1 %.
+let chk_read  = @n.xchk.nsg13_lv_nmos[ijsbot] + @n.xchk.nsg13_lv_nmos[ijsgat] + @n.xchk.nsg13_lv_nmos[ijssti]
+let chk_sense = -i(vchk_b)
+let chk_last  = length(chk_sense) - 1
+let chk_error = abs(chk_read[chk_last] - chk_sense[chk_last])/abs(chk_sense[chk_last])
+print chk_error
+
+let forward  = 0*time
+let junction = @n.xth.xmls_na.nsg13_lv_nmos[ijsbot] + @n.xth.xmls_na.nsg13_lv_nmos[ijsgat] + @n.xth.xmls_na.nsg13_lv_nmos[ijssti]
+let forward  = forward + (junction + abs(junction))/2
+let junction = @n.xth.xmls_na.nsg13_lv_nmos[ijdbot] + @n.xth.xmls_na.nsg13_lv_nmos[ijdgat] + @n.xth.xmls_na.nsg13_lv_nmos[ijdsti]
+let forward  = forward + (junction + abs(junction))/2
+let junction = @n.xth.xmls_na2.nsg13_lv_nmos[ijsbot] + @n.xth.xmls_na2.nsg13_lv_nmos[ijsgat] + @n.xth.xmls_na2.nsg13_lv_nmos[ijssti]
+let forward  = forward + (junction + abs(junction))/2
+let junction = @n.xth.xmls_na2.nsg13_lv_nmos[ijdbot] + @n.xth.xmls_na2.nsg13_lv_nmos[ijdgat] + @n.xth.xmls_na2.nsg13_lv_nmos[ijdsti]
+let forward  = forward + (junction + abs(junction))/2
+let junction = @n.xth.xmls_nb.nsg13_lv_nmos[ijsbot] + @n.xth.xmls_nb.nsg13_lv_nmos[ijsgat] + @n.xth.xmls_nb.nsg13_lv_nmos[ijssti]
+let forward  = forward + (junction + abs(junction))/2
+let junction = @n.xth.xmls_nb.nsg13_lv_nmos[ijdbot] + @n.xth.xmls_nb.nsg13_lv_nmos[ijdgat] + @n.xth.xmls_nb.nsg13_lv_nmos[ijdsti]
+let forward  = forward + (junction + abs(junction))/2
+let junction = @n.xth.xmls_nb2.nsg13_lv_nmos[ijsbot] + @n.xth.xmls_nb2.nsg13_lv_nmos[ijsgat] + @n.xth.xmls_nb2.nsg13_lv_nmos[ijssti]
+let forward  = forward + (junction + abs(junction))/2
+let junction = @n.xth.xmls_nb2.nsg13_lv_nmos[ijdbot] + @n.xth.xmls_nb2.nsg13_lv_nmos[ijdgat] + @n.xth.xmls_nb2.nsg13_lv_nmos[ijdsti]
+let forward  = forward + (junction + abs(junction))/2
+let junction = @n.xth.xmg_n.nsg13_lv_nmos[ijsbot] + @n.xth.xmg_n.nsg13_lv_nmos[ijsgat] + @n.xth.xmg_n.nsg13_lv_nmos[ijssti]
+let forward  = forward + (junction + abs(junction))/2
+let junction = @n.xth.xmg_n.nsg13_lv_nmos[ijdbot] + @n.xth.xmg_n.nsg13_lv_nmos[ijdgat] + @n.xth.xmg_n.nsg13_lv_nmos[ijdsti]
+let forward  = forward + (junction + abs(junction))/2
+let junction = @n.xth.xmgd_n.nsg13_lv_nmos[ijsbot] + @n.xth.xmgd_n.nsg13_lv_nmos[ijsgat] + @n.xth.xmgd_n.nsg13_lv_nmos[ijssti]
+let forward  = forward + (junction + abs(junction))/2
+let junction = @n.xth.xmgd_n.nsg13_lv_nmos[ijdbot] + @n.xth.xmgd_n.nsg13_lv_nmos[ijdgat] + @n.xth.xmgd_n.nsg13_lv_nmos[ijdsti]
+let forward  = forward + (junction + abs(junction))/2
+let forward_pa = 1e12*forward
+
+if chk_error < 0.01
+  meas tran vneg_forward_pa max forward_pa
+else
+  echo junction reading does not match the sense source
+end
+.endc
 .end
