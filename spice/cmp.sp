@@ -59,13 +59,17 @@ XMCP   lclkb lclk  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 XMCN   lclkb lclk  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * tail and input pair
-XMLT   lt    lclkb vdd vdd sg13_lv_pmos w=0.5u l=1u    ng=1     ; limits the integrating current
-XMLI1  dp    outn  lt  vdd sg13_lv_pmos w=8u   l=0.13u ng=8     ; wide for gm/I at the limited current
+XMLT   lt    lclkb vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=2     ; strong, so that the decision regenerates fast
+XMLI1  dp    outn  lt  vdd sg13_lv_pmos w=8u   l=0.13u ng=8     ; wide for gm/I
 XMLI2  dn    outp  lt  vdd sg13_lv_pmos w=8u   l=0.13u ng=8
 
 * integrating capacitors
-XCDP   dp    vss   cap_cmim w=8u l=8u                           ; 97 fF, sets the integration time
-XCDN   dn    vss   cap_cmim w=8u l=8u
+* The integration charge, and so the latch noise, is set by these capacitors.
+* A current-limited tail gave the same noise with less capacitance, but its
+* slow regeneration stopped the simulator with a collapsed time step in about
+* one run of five.
+XCDP   dp    vss   cap_cmim w=11u l=11u                         ; 185 fF
+XCDN   dn    vss   cap_cmim w=11u l=11u
 
 * cross-coupled pairs
 XMLP1  latp  latn  dp  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
@@ -73,7 +77,7 @@ XMLP2  latn  latp  dn  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
 XMLN1  latp  latn  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMLN2  latn  latp  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* The latch sides carry a quarter of the integrating capacitance. Without
+* The latch sides carry 25 fF of their own. Without
 * it the charge on dp and dn slews them so fast at turn-on that the decision
 * followed the time step of the simulation, at reltol 1e-4 and 0.12 mV input.
 XCLP   latp  vss   cap_cmim w=4u l=4u                           ; 25 fF
