@@ -1,32 +1,13 @@
 * ============================================================================
-* adc_rig.inc  -  Supplies, clock, converter and logic of whole-ADC decks
+* adc_rig.inc  -  Steady supplies and clock of whole-ADC decks
 * ============================================================================
 * A deck that includes this sets the sources vin_s, rst_s and mode_s, and reads
 * the result from code and valid.
 
-.include $ROOT/spice/spidra.sp
-.include $ROOT/benches/ctrl.inc
+.include $ROOT/benches/adc_dut.inc
 
 * supplies and clock
 * Rising clock edges fall at 125 ns + k*250 ns.
 Vvdd  vdd_s  0 {vdd}
-Rdd   vdd_s  vdd 10
 Vvref vref_s 0 {vref}
-Rref  vref_s vref 10
 Vclk  clk_s  0 pulse(0 {vdd} 125n 1n 1n 124n 250n)
-Rclk  clk_s  clk 200
-
-* input and controls
-Rin   vin_s  vin 10k
-Rrst  rst_s  rst_n 200
-Rmode mode_s mode 200
-
-* converter and its logic
-Xadc  vin vref vdd 0 clk track share clear cmp_en w4 w3 w2 w1 w0 dout spidra
-Xctrl clk rst_n mode dout track share clear cmp_en w4 w3 w2 w1 w0
-+     d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd 0 ctrl
-
-* data read out as a 10-bit number, a 5-bit code k reads as 32k
-Bcode code 0 v = 512*u(v(d9)-vdd/2) + 256*u(v(d8)-vdd/2) + 128*u(v(d7)-vdd/2)
-+ + 64*u(v(d6)-vdd/2) + 32*u(v(d5)-vdd/2) + 16*u(v(d4)-vdd/2) + 8*u(v(d3)-vdd/2)
-+ + 4*u(v(d2)-vdd/2) + 2*u(v(d1)-vdd/2) + u(v(d0)-vdd/2)
