@@ -175,3 +175,65 @@ block's ports or budget, so it is recorded here with the other findings.
      - minor
      - None yet. The dummy is already at the smallest size that keeps it half of the switch.
      - strobe_kick (open, see signoff/pending).
+
+4 Review of the first circuit
+=============================
+
+The first circuit, its benches and one sign-off run on a clean clone were read again before the
+array was drawn. The faults found are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The hold-gate rail sat at -0.58 V at typical, so the level shifter and gate inverters held
+       vdd - vneg = 1.78 V across sg13_lv terminal pairs, beyond the kit's 1.6 V rating.
+     - serious
+     - The rail is a switched ratio pump, vneg = -0.18 vdd, so vdd - vneg is at most 1.18 vdd
+       (1.56 V at 1.32 V) whatever the thresholds.
+     - Own row rail_stress (``th``, largest vdd - vneg over a run from a dead supply), every corner,
+       and the crossings.
+   * - 18
+     - The NMOS devices with their source at vneg forward biased their n+ to the substrate, 0.2 nA
+       for one device at typical, next to the hold node.
+     - serious
+     - The shallow rail keeps the forward bias below 0.24 V. An isolated p-well was tried and did
+       not converge at ss, 0 C.
+     - Own row rail_junctions (``th``, summed forward junction current from the device model,
+       checked against a body sense source in each run), every corner.
+   * - 19
+     - The noise figure held the StrongARM in reset, and its integration-phase noise, 0.4 to
+       0.6 mV at the input, was left out.
+     - serious
+     - The latch integrates onto 97 fF through a current-limited tail, and the figure is the root
+       sum of the preamplifier's .noise and the latch term referred through the gain.
+     - noise (``cmp_noise`` prints both terms and the root sum), every corner.
+   * - 20
+     - The drawn array adds 11 to 18 fF or more to vdac, and the raw error at codes 511 and 512,
+       already 1 LSB, grows by about 0.1 LSB for each fF.
+     - serious
+     - codes_10bit takes its inputs on the converter's own endpoint line, found in the same run,
+       as the specification takes every error, and the raw error is printed beside it. The drawn
+       array keeps p and q - c within the plan's budget.
+     - codes_10bit and the own row codes_10bit_raw (``adc10``), carry_dnl on the extracted core
+       (``dac``, both configurations).
+   * - 21
+     - The first circuit had no stability or start-up row, though the preamplifier's load is a
+       positive-feedback loop and the hold-gate pump starts from a dead supply.
+     - serious
+     - Two rows: preamp_stability and startup.
+     - ``cmp_hyst`` (30 mismatch samples at slow and fast), ``adc_startup`` (every corner), and the
+       planted fault that exchanges the load widths.
+   * - 22
+     - The track switch's comment credited the 10 kohm source with the settling, while the 0.5 um
+       NMOS is about 88 kohm at ss, 0 C with 0.5 V in.
+     - minor
+     - The comment now gives the switch's own time constant, about 185 ns at ss.
+     - ``th`` prints the error after a full-scale step tracked for 1.25 us, and adc5 at the slow
+       corner.

@@ -137,3 +137,106 @@ of 7.7 kohm) to keep the pole and zero of Ct's branch matched.
 With the new drivers, three of 90 mismatch runs of the DAC bench stopped with "timestep too small"
 at a strobe, with trouble reported on vdd. The bench's clock pin had no load behind its 200 ohm.
 The same 100 fF estimate as on the analog top cleared every failing sample.
+
+## 17 Latch noise left out of the noise figure
+
+With the StrongARM's integration counted, the noise row read 0.32 to 0.40 mV (``cmp_noise``,
+schematic). The latch integrated onto about 2 fF through a strong tail, in 30 to 50 ps, so its
+input pair gave 1.5 to 2.7 mV at the latch input. The tail is now a current-limited 0.5 um by
+1 um device, the input pair 8 um wide, and each integrating node carries 97 fF, which stretches
+the integration to 4 to 15 ns and brings the latch term to 0.03 to 0.06 mV at the comparator
+input.
+
+## 18 Decisions that followed the time step
+
+With the extra charge on dp and dn, ``cmp_decide`` lost up to 18 decisions at the fast corner with
+a 0.5 to 5 ns maximum step, and none with 0.02 ns or reltol = 1e-6. At turn-on the stored charge
+slews latp and latn while their difference is a few mV, and one step at reltol = 1e-4 flipped it.
+25 fF on each latch side and 2 um cross-coupled PMOS devices hold the difference through the
+turn-on. Over 45 runs with different step limits none failed.
+
+## 19 Preamplifier noise at the fast corner
+
+Gain times load capacitance was too small at 85 C, and flicker noise of the input pair was about
+0.10 mV of the 0.19 mV. The loads went to L = 1.5 um, whose gates replace the MIM load. Longer
+input pairs and higher sink ratios were tried and lowered the gain and gm more than the flicker
+noise.
+
+## 20 Bottom-plate routes of the drawn array
+
+In the first draw of dac_core, tabs that reached a shared channel from both sides crossed each
+other's line and shorted bp4, bp3 and bp2 (LVS), and the via stacks of Ct's plates stopped at
+Metal4 under the Metal5 pads. The bottom-plate lines now run on Metal4 under each unit's own side
+rim and join on Metal3 collectors below the ring, and every stack reaches Metal5.
+
+## 21 Unit weights of the drawn array
+
+The extracted 16C group came out 2.1 fF light (about -0.45 LSB at the 511 to 512 carry). Units at
+the array edge have fewer vdac neighbours, and each side that faces another vdac unit adds about
+0.15 to 0.2 fF of top-plate coupling to the unit's bottom plate. Every column now carries a
+TopMetal1 band over the top and bottom rims of every unit, and the grid map was chosen so that
+16C holds as many vdac-facing sides as the other groups together. 1C, which lacks a neighbour on
+Ct's side, gets 0.8 um more top metal, after a copy of the extracted netlist with 0.24 fF added
+to 1C confirmed the cause of a high p and q reading.
+
+## 22 Top-plate capacitance of the drawn array
+
+The first drawn vdac had 46 fF to ground with a TopMetal2 mesh and 27 fF with join arms. Magic
+extracts 20 to 37 aF per um to the substrate from every TopMetal edge, also over Metal5. Column
+bands with few joins, dummies stood off by 2 to 7 um and shorter switch stubs brought the wiring
+to 14.5 fF (p = 0.10 to 0.15 with the comparator). The gain error at code 512 is now about
+-2 LSB, against -0.6 LSB on the schematic with its 3 fF estimate.
+
+## 23 Kit-rule script blind to neighbours
+
+The first wide-metal check found no Metal5 neighbour at all, because KLayout's shielded separation
+check let each wide part hide its own line's edges. It now runs unshielded. A one-grid-step error
+in the width threshold was found by a planted change and fixed.
+
+## 24 Hold-gate rail beyond the oxide rating
+
+The diode pump held vneg at -0.58 V at typical, so vdd - vneg was 1.78 V across the level
+shifter, and the NMOS devices at vneg forward biased their n+ to the substrate. A clamp set by a
+threshold fails at ss with 1.32 V, and a small kick into diodes left vneg at +0.3 V at ss, where
+the diodes pass only pA. The rail is now a switched ratio pump, vneg = -0.18 vdd, with reset and
+pass switches whose gates are kicked below vss by skewed inverters, so that vdd - vneg is at most
+1.18 vdd (1.56 V at 1.32 V). An isolated p-well for the vneg devices was tried, and the operating
+point went to nan at ss, 0 C in the kit's isolbox diode, so the bodies stay at vss and the rail is
+kept shallow. The junctions at vneg are still forward biased by up to 0.24 V and carry at most
+1.8 pA at the fast corner (``th`` bench).
+
+## 25 Level-shifter pull-downs at the hold rail
+
+Long-channel pull-downs leaked about 6 nA each at the fast corner and loaded the new pump with
+20 nA, and a narrow pull-up could not flip a stacked pull-down at ss, 1.08 V. The pull-downs are
+now stacks of two 0.15 um by 0.13 um devices, the upper one gated by track, with 1 um pull-ups.
+The stack also cut the charge dumped onto vneg at each hold edge from 25 to 30 fC to 7 to 17 fC,
+and a 150 fF store keeps vneg below -0.07 V through the edge.
+
+## 26 Dummy gate current into the hold node
+
+The hold-side NMOS dummy is on through the whole conversion, and with vdd on its gate its
+tunnelling current raised vhold by 0.72 LSB at the fast corner with 0 V sampled (``th_kick``). The
+dummy's gate is now driven to vgh = 0.82 vdd from a second ratio pump, which cuts the current by
+3.5, and the switch and dummy are 0.15 um fingers (two for the switch, one for the dummy). The PMOS
+switch and its dummy were removed, since their n-well junctions added about 0.17 LSB of the drift
+and the PMOS gave only 7 % of the switch conductance at ss. The figure at fast is now 0.22 LSB.
+
+## 27 Input-dependent pedestal from the balance switch
+
+The balance switch opened together with the track switch, and its channel charge reached vhold,
+which gave a pedestal of -0.11 to +0.46 LSB over the input range at the fast corner. It is now
+driven from the track switch's gate through two inverters, so it opens after the track switch,
+and the pedestal is flat within 0.05 LSB.
+
+## 28 Operating point with capacitor-only nodes
+
+The pump nodes of the new rails reach DC only through junctions, and the vgh rail had no DC path
+at all, so the whole-converter operating point went to nan at ss. A two-diode anchor on vgh,
+which is off in use, gives it a level at the operating point.
+
+## 29 Residue read after the input had moved
+
+The first endpoint line of ``adc10`` read a gain error of -197 %. The deck read the input at the
+last strobe of each end conversion, after the input for the next frame had already arrived. The
+sampled input is now read just before the sampling edge.
