@@ -9,6 +9,11 @@
 
 * source impedances
 Rdd   vdd_s  vdd   10
+* The rail carries decoupling, as every supply of the die does. With device
+* capacitance alone behind the source resistor, a Newton iterate on the supply
+* node became NaN at a latch decision of the comparator bench, ngspice retried
+* every shorter step from that iterate, and the time step collapsed.
+Cdd   vdd    0     1p
 Rref  vref_s vref  10
 Rclk  clk_s  clk   200
 Rin   vin_s  vin   10k

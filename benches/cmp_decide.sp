@@ -33,6 +33,13 @@ Vsupply1 vsupply1 0 {vdd}
 Rsupply1 vsupply1 vdd1 10
 Vsupply2 vsupply2 0 {vdd}
 Rsupply2 vsupply2 vdd2 10
+* The rail carries decoupling, as every supply of the die does. With device
+* capacitance alone behind the source resistor, a Newton iterate on the supply
+* node became NaN at a latch decision of the comparator bench, ngspice retried
+* every shorter step from that iterate, and the time step collapsed.
+Cdd0     vdd0 0 1p
+Cdd1     vdd1 0 1p
+Cdd2     vdd2 0 1p
 
 * rst high in each reset clock, latch clock in the second half of each share clock
 Vreset   reset 0 pulse({vdd} 0 249n 1n 1n 249n 500n)

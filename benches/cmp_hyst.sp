@@ -14,6 +14,11 @@ cmp_hyst: preamplifier hysteresis with its outputs released
 * rst low keeps the equalizer open, lclk low keeps the latch in reset
 Vsupply  vsupply 0 {vdd}
 Rsupply  vsupply vdd 10
+* The rail carries decoupling, as every supply of the die does. With device
+* capacitance alone behind the source resistor, a Newton iterate on the supply
+* node became NaN at a latch decision of the comparator bench, ngspice retried
+* every shorter step from that iterate, and the time step collapsed.
+Cdd      vdd 0 1p
 Vclock   clock 0 0
 Rclock   clock lclk 200
 Vreset   reset 0 0

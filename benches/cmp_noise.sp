@@ -26,6 +26,16 @@ Rsupply2 vsupply vdd2 10
 Rsupply3 vsupply vdd3 10
 Rsupply4 vsupply vdd4 10
 Rsupply5 vsupply vdd5 10
+* The rail carries decoupling, as every supply of the die does. With device
+* capacitance alone behind the source resistor, a Newton iterate on the supply
+* node became NaN at a latch decision of the comparator bench, ngspice retried
+* every shorter step from that iterate, and the time step collapsed.
+Cdd0     vdd0 0 1p
+Cdd1     vdd1 0 1p
+Cdd2     vdd2 0 1p
+Cdd3     vdd3 0 1p
+Cdd4     vdd4 0 1p
+Cdd5     vdd5 0 1p
 
 * latch clock low for .op and .noise, one strobe in the transient
 Vclock   clock 0 pulse(0 {vdd} 5n 1n 1n 60n 200n)

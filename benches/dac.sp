@@ -15,6 +15,11 @@ Spidra dac: two-step levels at the 5-bit carries with comparator load
 * ----------------------------------------------------------------------------
 Vdd    vdd_s  0 {vdd}
 Rdd    vdd_s  vdd 10
+* The rail carries decoupling, as every supply of the die does. With device
+* capacitance alone behind the source resistor, a Newton iterate on the supply
+* node became NaN at a latch decision of the comparator bench, ngspice retried
+* every shorter step from that iterate, and the time step collapsed.
+Cdd    vdd    0 1p
 Vref   vref_s 0 {vref}
 Rref   vref_s vref 10
 Vinp   inp_s  0 {vinp}

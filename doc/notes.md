@@ -240,3 +240,76 @@ which is off in use, gives it a level at the operating point.
 The first endpoint line of ``adc10`` read a gain error of -197 %. The deck read the input at the
 last strobe of each end conversion, after the input for the next frame had already arrived. The
 sampled input is now read just before the sampling edge.
+
+## 30 Collapsed time steps in the whole-converter decks
+
+Whole-converter runs stopped now and then with "timestep too small" at a step of 6.25e-21 s,
+"cause unrecorded". That step is an eighth of ngspice's delmin (1e-11 of the 5 ns maximum step),
+so the step had been cut by eight after each failed Newton solution until ngspice gave up. Every
+stop repeated at the same time point when its deck was run again, so each could be studied.
+
+A 10-bit run of the first circuit at typical stopped at 140.875 us, on a rising clock edge with the
+clock at 0.48 V. It stopped at the same point with 40 Newton iterations in place of 10 and with
+the Sparse solver in place of KLU, so neither the iteration limit nor the solver causes it. The last
+accepted point was an ordinary one, 421 ps after the clock's breakpoint, and the step was cut from
+there by factors of eight, so two breakpoints that nearly coincide were ruled out. "cause
+unrecorded" means that no node failed ngspice's tolerance test, so a device reported the failure.
+Pausing and resuming the transient 5 ns earlier let the run through, which shows that the stop
+depends on the step history at a fast transition.
+
+Populations of runs then located the causes. Each population holds eight decks of six 10-bit
+conversions of random inputs at the three corners (24 runs), and the counts below are all of the
+evidence.
+
+| Design and options | Runs stopped |
+|---|---|
+| current-limited StrongARM tail, supplies up at the operating point | 8 of 24 (2 at the operating point at slow, 6 during latch decisions) |
+| the same with 1e14 ohm from every node to ground (rshunt) | 5 of 24, all during latch decisions |
+| the same with 10 fF more on dout | 3 of the first 10 |
+| the same with wider limiting of the bridges' analog inputs | 2 of the first 8 |
+| strong tail, 185 fF on dp and dn, rshunt, supplies up | 2 of 24 (1 at the operating point at slow, 1 on a rising clock edge) |
+| strong tail, 185 fF on dp and dn, supplies rising from 0 V | 0 of 24 |
+
+The decision stops came from the comparator alone. A bench of 200 decisions of cmp, with no logic
+and no bridge, stopped in 7 of 12 runs with the current-limited tail ("trouble with node vdd"), in
+none of 6 with the first circuit's tail and in none of 15 with the strong tail and 185 fF. The
+operating-point stops came from the hold-gate pump nodes, which reach DC only through capacitors
+and junctions, and at 0 C the kit's OSDI devices give them no conductance. The whole-converter
+decks now start from a dead supply, whose operating point is trivial. The one stop on a rising
+clock edge in the fifth population was not traced to a single device.
+
+## 31 Raw code error of the drawn array
+
+Against ideal code centres, with no endpoint removal, codes 511 and 512 read 2 LSB off at typical
+and slow and 3 LSB at fast (``adc10``, row codes_10bit_raw, extracted dac_core). The error is the
+converter's gain error: capacitance on vdac that no switch drives scales every DAC step by about
+1/(1 + p), and the dac bench reads -1.79 to -2.25 LSB of gain error at code 512 with p = 0.114 to
+0.147. Three draws of the array's top-plate wiring were made (note 22): a TopMetal2 mesh with
+46 fF to ground, join arms with 27 fF, and column bands with 14.5 fF, which is the draw in use.
+The schematic with a 3 fF estimate gave -0.6 LSB, so the row needs the wiring below about 5 fF,
+and the extraction gives 20 to 37 aF per um of every TopMetal edge over a vdac net that spans
+the 126 um array. The row stays open with its best figure, 2 LSB; the specification takes the
+code error after endpoint offset and gain removal, and that row (codes_10bit) is met.
+
+## 32 A NaN iterate that every retry started from
+
+At the crossing ss, 1.32 V, 0 C, ``cmp_decide`` stopped at 876.6 ns, on a latch-clock edge, with a
+step of 6.25e-22 s and "trouble with node vdd0", the supply node of the comparator with 0 V
+input, which sat behind its 10 ohm source resistor with device capacitance only. The run
+repeated the stop every time. With ngspice's debug output on (``set ngdebug``) the convergence
+test reported "node vdd0 is nan" at every attempt: one Newton iterate of a long trial step had
+taken the node far enough for a device to return NaN. ngspice starts each retry of a rejected
+step from the last iterate of the failed one, and the kit's devices, which run as OSDI models,
+evaluate at that iterate rather than at a prediction from the accepted points, so every shorter
+step started from NaN and failed alike, down to delmin. This explains why the stops of note 30
+repeated exactly, why more iterations, another solver or a shorter step at the point itself never
+helped, and why ngspice at times named no node ("cause unrecorded"), since its NaN test sets none.
+A current-limited tail and a dead-supply start made such an iterate rarer, not impossible.
+
+The same deck passed with 1 pF on each supply node, with a 0.2 ns or 1 ns maximum step, and at
+1 C. Over 30 runs at that crossing, each with the latch clock moved by a further 1.7 ps, the deck
+as it was stopped once, and none of 30 stopped with 1 pF on each supply node. Every bench
+supply behind a source resistor (cmp_decide, cmp_noise, cmp_hyst, dac and the whole-converter
+decks) now carries 1 pF of decoupling, as every rail of the die does, so that a Newton iterate on
+the supply node is held by the capacitor's conductance over the step. ``make crossings`` then ran
+with no stop.
