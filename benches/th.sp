@@ -82,6 +82,9 @@ meas tran vneg_v find v(xth.vneg) at=20.5u
 meas tran vgh_v  find v(xth.vgh)  at=20.5u
 let span = v(vdd) - v(xth.vneg)
 meas tran rail_span_v max span
+* the isolated p-well at vneg against its n-isolation at vdd: reverse biased
+* while this stays at or above 0
+meas tran iso_reverse_min_v min span
 let drive = -v(xth.px)
 let drive_other = -v(xth.py)
 meas tran switch_gate_px_v max drive

@@ -203,16 +203,18 @@ array was drawn. The faults found are listed in the following table.
      - The NMOS devices with their source at vneg forward biased their n+ to the substrate, 0.2 nA
        for one device at typical, next to the hold node.
      - serious
-     - The shallow rail keeps the forward bias below 0.24 V. An isolated p-well was tried and did
-       not converge at ss, 0 C.
+     - The NMOS devices at vneg sit in an isolated p-well (the kit's isolbox) tied to vneg, with
+       its n-isolation at vdd, so no n+ at vneg faces the substrate; the shallow rail keeps the
+       well junction reversed by vdd - vneg.
      - Own row rail_junctions (``th``, summed forward junction current from the device model,
-       checked against a body sense source in each run), every corner.
+       checked against a body sense source in each run), every corner and the crossings;
+       ``th`` prints the smallest vdd - vneg, the well junction's reverse bias.
    * - 19
      - The noise figure held the StrongARM in reset, and its integration-phase noise, 0.4 to
        0.6 mV at the input, was left out.
      - serious
-     - The latch integrates onto 97 fF through a current-limited tail, and the figure is the root
-       sum of the preamplifier's .noise and the latch term referred through the gain.
+     - The latch integrates onto 185 fF on each of dp and dn, and the figure is the root sum of
+       the preamplifier's .noise and the latch term referred through the gain.
      - noise (``cmp_noise`` prints both terms and the root sum), every corner.
    * - 20
      - The drawn array adds 11 to 18 fF or more to vdac, and the raw error at codes 511 and 512,

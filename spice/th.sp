@@ -39,6 +39,11 @@ XMpass   vneg   px    pump vss sg13_lv_pmos w=0.5u l=0.13u ng=1
 XCstore  vneg   vss   cap_cmim w=10u l=10u                       $ 150 fF, vneg stays below -0.07 V through the hold edge
 XMkeep   vss    vss   vneg vss sg13_lv_pmos w=0.15u l=0.13u ng=1 $ bounds vneg from above at power-up
 
+* The NMOS devices whose sources switch to vneg sit in one isolated p-well tied
+* to vneg, with its n-isolation at vdd. Their n+ junctions then face vneg, not
+* the substrate, and the well junction is reversed by vdd - vneg.
+Xiso     vneg   vdd   vss  isolbox w=8u l=6u                    $ six small devices and a well tie
+
 * ----------------------------------------------------------------------------
 * Dummy gate rail vgh = (1 - k) vdd
 * ----------------------------------------------------------------------------
@@ -61,18 +66,18 @@ XMinv_n  trackb track  vss vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 XMinv_p  trackb track  vdd vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 XMls_pa  a      track  vdd vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 XMls_pb  b      trackb vdd vdd sg13_lv_pmos w=1u    l=0.13u ng=1
-XMls_na  a      track  na  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ input-gated, little current while a flips
-XMls_na2 na     b      vneg vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ short, a long one leaks more at ff
-XMls_nb  b      trackb nb  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMls_nb2 nb     a      vneg vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMls_na  a      track  na  vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 $ input-gated, little current while a flips
+XMls_na2 na     b      vneg vneg sg13_lv_nmos w=0.15u l=0.13u ng=1 $ short, a long one leaks more at ff
+XMls_nb  b      trackb nb  vneg sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMls_nb2 nb     a      vneg vneg sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
 * Hold gate g, then the dummy gate gd after it
 * ----------------------------------------------------------------------------
 XMg_p    g      a     vdd vdd  sg13_lv_pmos w=0.3u l=0.26u ng=1  $ weak, its leakage loads vneg in hold
-XMg_n    g      a     vneg vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ sharp turn-off edge
+XMg_n    g      a     vneg vneg sg13_lv_nmos w=0.5u l=0.13u ng=1  $ sharp turn-off edge
 XMgd_p   gd     g     vgh vdd  sg13_lv_pmos w=0.3u l=0.26u ng=1
-XMgd_n   gd     g     vneg vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMgd_n   gd     g     vneg vneg sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
 * Track switch, dummy and hold capacitor

@@ -80,17 +80,18 @@ The crossings are defined in benches/crossings.toml. Not a sign-off. Schematic o
 |---|---|---|---|---|---|---|
 | tracked | 0.5 | 0.5 | 0.5 | 0.5 | 0.49982 | 0.5 |
 | held | 0.24998 | 0.24998 | 0.24998 | 0.24998 | 0.24999 | 0.24998 |
-| later | 0.24998 | 0.24988 | 0.24998 | 0.24998 | 0.24999 | 0.24995 |
-| settle_5bit_lsb | 0 | -0.0004096 | 0 | 0 | 0.36291 | -0.001024 |
-| pedestal_lsb | -0.036045 | -0.03543 | -0.034202 | -0.041165 | -0.027648 | -0.040141 |
-| hold_droop_lsb | 0.0028672 | 0.20275 | 0.0032768 | 0.0047104 | 0.0028672 | 0.072499 |
-| vneg_v | -0.23721 | -0.17413 | -0.21529 | -0.21552 | -0.19372 | -0.21547 |
-| vgh_v | 1.0842 | 0.8936 | 0.98626 | 0.98652 | 0.88747 | 1.0916 |
-| rail_span_v | 1.559 | 1.2604 | 1.417 | 1.4176 | 1.2755 | 1.5423 |
-| switch_gate_px_v | 1.0913 | 0.99803 | 1.0913 | 1.0839 | 0.86793 | 1.2314 |
-| switch_gate_py_v | 1.1391 | 1.0296 | 1.127 | 1.1131 | 0.91552 | 1.2643 |
-| chk_error | 8.6778e-12 | 4.154e-15 | 1.8522e-12 | 5.9502e-12 | 2.9452e-11 | 1.175e-14 |
-| vneg_forward_pa | 0.0070371 | 0.68832 | 0.024576 | 0.016911 | 0.0071796 | 1.9677 |
+| later | 0.24998 | 0.24989 | 0.24998 | 0.24998 | 0.24999 | 0.24995 |
+| settle_5bit_lsb | 0 | -0.0004096 | 0 | 0 | 0.36311 | -0.001024 |
+| pedestal_lsb | -0.03625 | -0.036454 | -0.034611 | -0.04137 | -0.027443 | -0.038093 |
+| hold_droop_lsb | 0.0024576 | 0.18862 | 0.0026624 | 0.0038912 | 0.0022528 | 0.065331 |
+| vneg_v | -0.23734 | -0.1775 | -0.21542 | -0.21578 | -0.19384 | -0.21987 |
+| vgh_v | 1.0842 | 0.89537 | 0.98635 | 0.98655 | 0.88745 | 1.0938 |
+| rail_span_v | 1.559 | 1.2625 | 1.417 | 1.4176 | 1.2754 | 1.5454 |
+| iso_reverse_min_v | 0 | 1.8828e-31 | -1.6603e-45 | -1.6603e-45 | 0 | 1.8828e-31 |
+| switch_gate_px_v | 1.0916 | 0.99793 | 1.0908 | 1.0843 | 0.86763 | 1.2307 |
+| switch_gate_py_v | 1.1372 | 1.0286 | 1.1281 | 1.1207 | 0.91306 | 1.2647 |
+| chk_error | 2.9452e-11 | 7.2399e-15 | 2.2457e-12 | 7.7097e-12 | 1.7094e-12 | 1.1038e-14 |
+| vneg_forward_pa | 9.424e-05 | 0.024342 | 0.00070864 | 0.00077613 | 0.00019084 | 0.013302 |
 
 ## cmp_decide
 
@@ -135,8 +136,8 @@ none
 - carry_dnl: met on the schematic: 0.244339 LSB (at most 0.6) at ff_hot_low; 6 values from 0.013732 to 0.24434
 - carry_dnl_1v0: met on the schematic: 0.239137 LSB (at most 1) at ff_hot_low vdd=1.0; 6 values from 0.034558 to 0.23914
 - noise: met on the schematic: 0.1833799 mV rms (at most 0.2) at ff_cap_wcs; 6 values from 0.14886 to 0.18338
-- hold_droop: met on the schematic: 0.202752 LSB (at most 0.5) at ff_hot_low; 6 values from 0.0028672 to 0.20275
-- rail_stress: met on the schematic: 1.559029 V (at most 1.6) at ss_cold_high; 6 values from 1.2604 to 1.559
-- rail_junctions: met on the schematic: 1.96774 pA (at most 30) at ff_cap_wcs; 6 values from 0.0070371 to 1.9677
+- hold_droop: met on the schematic: 0.1886208 LSB (at most 0.5) at ff_hot_low; 6 values from 0.0022528 to 0.18862
+- rail_stress: met on the schematic: 1.558999 V (at most 1.6) at ss_cold_high; 6 values from 1.2625 to 1.559
+- rail_junctions: met on the schematic: 0.02434182 pA (at most 30) at ff_hot_low; 6 values from 9.424e-05 to 0.024342
 - decisions: met on the schematic: 0 decisions (at most 0) at ss_cold_high; 6 values from 0 to 0
 - decisions_held: met on the schematic: 0 decisions (at most 0) at ss_cold_high; 6 values from 0 to 0

@@ -313,3 +313,15 @@ supply behind a source resistor (cmp_decide, cmp_noise, cmp_hyst, dac and the wh
 decks) now carries 1 pF of decoupling, as every rail of the die does, so that a Newton iterate on
 the supply node is held by the capacitor's conductance over the step. ``make crossings`` then ran
 with no stop.
+
+## 33 Junctions at the hold-gate rail
+
+The NMOS devices whose sources switch to vneg had their n+ forward biased to the substrate by up
+to 0.24 V, 1.8 pA summed at the fast corner (note 24). The isolated p-well, which had given nan
+at the operating point at ss, 0 C, was tried again once every deck started from a dead supply.
+The six devices now sit in the kit's isolbox, p-well at vneg and n-isolation at vdd, and th
+converges at every corner and crossing. No n+ at vneg faces the substrate, the well junction
+stays reversed (``th`` prints the smallest vdd - vneg, 0 V at the dead start), and the summed
+forward current inside the well is 0.0001 to 0.024 pA, from nodes kicked briefly below vneg at
+the hold edges (``signoff sim benches/crossings.toml th``, schematic, typ, slow, fast and the six
+crossings). The hold droop at ff, 85 C, 1.08 V went from 0.20 to 0.19 LSB.
