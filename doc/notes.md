@@ -282,14 +282,15 @@ clock edge in the fifth population was not traced to a single device.
 
 Against ideal code centres, with no endpoint removal, codes 511 and 512 read 2 LSB off at typical
 and slow and 3 LSB at fast (``adc10``, row codes_10bit_raw, extracted dac_core). The error is the
-converter's gain error: capacitance on vdac that no switch drives scales every DAC step by about
-1/(1 + p), and the dac bench reads -1.79 to -2.25 LSB of gain error at code 512 with p = 0.114 to
-0.147. Three draws of the array's top-plate wiring were made (note 22): a TopMetal2 mesh with
-46 fF to ground, join arms with 27 fF, and column bands with 14.5 fF, which is the draw in use.
-The schematic with a 3 fF estimate gave -0.6 LSB, so the row needs the wiring below about 5 fF,
-and the extraction gives 20 to 37 aF per um of every TopMetal edge over a vdac net that spans
-the 126 um array. The row stays open with its best figure, 2 LSB; the specification takes the
-code error after endpoint offset and gain removal, and that row (codes_10bit) is met.
+converter's gain error: capacitance on vdac that no switch drives, p units of it, scales the full
+scale by 32/(32 + p), about -16p LSB at code 512, and the dac bench reads -1.78 to -2.25 LSB of
+gain error at code 512 with p = 0.112 to 0.142. Three draws of the array's top-plate wiring were
+made (note 22): a TopMetal2 mesh with 46 fF to ground, join arms with 27 fF, and column bands with
+14.5 fF, which is the draw in use. Each fF on vdac moves code 512 by -0.105 LSB, so one LSB less
+of raw error needs the wiring down to about 5 fF, and the extraction gives 20 to 37 aF per um of
+every TopMetal edge over a vdac net that spans the 126 um array. The row stays open with its best
+figure, 2 LSB; the specification takes the code error after endpoint offset and gain removal,
+and that row (codes_10bit) is met.
 
 ## 32 A NaN iterate that every retry started from
 
