@@ -48,18 +48,13 @@ Vsample sample_n 0 {vsample}
 .control
 save v(vdd) v(vhold) v(xth.vneg) v(xth.vgh) v(xth.px) v(xth.py) v(lsb_n) v(sample_n) i(vchk_b)
 save @n.xchk.nsg13_lv_nmos[ijsbot] @n.xchk.nsg13_lv_nmos[ijsgat] @n.xchk.nsg13_lv_nmos[ijssti]
-save @n.xth.xmls_na.nsg13_lv_nmos[ijsbot] @n.xth.xmls_na.nsg13_lv_nmos[ijsgat] @n.xth.xmls_na.nsg13_lv_nmos[ijssti]
-save @n.xth.xmls_na.nsg13_lv_nmos[ijdbot] @n.xth.xmls_na.nsg13_lv_nmos[ijdgat] @n.xth.xmls_na.nsg13_lv_nmos[ijdsti]
-save @n.xth.xmls_na2.nsg13_lv_nmos[ijsbot] @n.xth.xmls_na2.nsg13_lv_nmos[ijsgat] @n.xth.xmls_na2.nsg13_lv_nmos[ijssti]
-save @n.xth.xmls_na2.nsg13_lv_nmos[ijdbot] @n.xth.xmls_na2.nsg13_lv_nmos[ijdgat] @n.xth.xmls_na2.nsg13_lv_nmos[ijdsti]
-save @n.xth.xmls_nb.nsg13_lv_nmos[ijsbot] @n.xth.xmls_nb.nsg13_lv_nmos[ijsgat] @n.xth.xmls_nb.nsg13_lv_nmos[ijssti]
-save @n.xth.xmls_nb.nsg13_lv_nmos[ijdbot] @n.xth.xmls_nb.nsg13_lv_nmos[ijdgat] @n.xth.xmls_nb.nsg13_lv_nmos[ijdsti]
-save @n.xth.xmls_nb2.nsg13_lv_nmos[ijsbot] @n.xth.xmls_nb2.nsg13_lv_nmos[ijsgat] @n.xth.xmls_nb2.nsg13_lv_nmos[ijssti]
-save @n.xth.xmls_nb2.nsg13_lv_nmos[ijdbot] @n.xth.xmls_nb2.nsg13_lv_nmos[ijdgat] @n.xth.xmls_nb2.nsg13_lv_nmos[ijdsti]
-save @n.xth.xmg_n.nsg13_lv_nmos[ijsbot] @n.xth.xmg_n.nsg13_lv_nmos[ijsgat] @n.xth.xmg_n.nsg13_lv_nmos[ijssti]
-save @n.xth.xmg_n.nsg13_lv_nmos[ijdbot] @n.xth.xmg_n.nsg13_lv_nmos[ijdgat] @n.xth.xmg_n.nsg13_lv_nmos[ijdsti]
-save @n.xth.xmgd_n.nsg13_lv_nmos[ijsbot] @n.xth.xmgd_n.nsg13_lv_nmos[ijsgat] @n.xth.xmgd_n.nsg13_lv_nmos[ijssti]
-save @n.xth.xmgd_n.nsg13_lv_nmos[ijdbot] @n.xth.xmgd_n.nsg13_lv_nmos[ijdgat] @n.xth.xmgd_n.nsg13_lv_nmos[ijdsti]
+* the NMOS devices that switch to vneg, their source and drain junctions
+set vneg_devices = ( xmls_na xmls_na2 xmls_nb xmls_nb2 xmg_n xmgd_n )
+foreach dev $vneg_devices
+  foreach side s d
+    save @n.xth.{$dev}.nsg13_lv_nmos[ij{$side}bot] @n.xth.{$dev}.nsg13_lv_nmos[ij{$side}gat] @n.xth.{$dev}.nsg13_lv_nmos[ij{$side}sti]
+  end
+end
 run
 
 * ----------------------------------------------------------------------------
@@ -104,30 +99,12 @@ let chk_error = abs(chk_read[chk_last] - chk_sense[chk_last])/abs(chk_sense[chk_
 print chk_error
 
 let forward  = 0*time
-let junction = @n.xth.xmls_na.nsg13_lv_nmos[ijsbot] + @n.xth.xmls_na.nsg13_lv_nmos[ijsgat] + @n.xth.xmls_na.nsg13_lv_nmos[ijssti]
-let forward  = forward + (junction + abs(junction))/2
-let junction = @n.xth.xmls_na.nsg13_lv_nmos[ijdbot] + @n.xth.xmls_na.nsg13_lv_nmos[ijdgat] + @n.xth.xmls_na.nsg13_lv_nmos[ijdsti]
-let forward  = forward + (junction + abs(junction))/2
-let junction = @n.xth.xmls_na2.nsg13_lv_nmos[ijsbot] + @n.xth.xmls_na2.nsg13_lv_nmos[ijsgat] + @n.xth.xmls_na2.nsg13_lv_nmos[ijssti]
-let forward  = forward + (junction + abs(junction))/2
-let junction = @n.xth.xmls_na2.nsg13_lv_nmos[ijdbot] + @n.xth.xmls_na2.nsg13_lv_nmos[ijdgat] + @n.xth.xmls_na2.nsg13_lv_nmos[ijdsti]
-let forward  = forward + (junction + abs(junction))/2
-let junction = @n.xth.xmls_nb.nsg13_lv_nmos[ijsbot] + @n.xth.xmls_nb.nsg13_lv_nmos[ijsgat] + @n.xth.xmls_nb.nsg13_lv_nmos[ijssti]
-let forward  = forward + (junction + abs(junction))/2
-let junction = @n.xth.xmls_nb.nsg13_lv_nmos[ijdbot] + @n.xth.xmls_nb.nsg13_lv_nmos[ijdgat] + @n.xth.xmls_nb.nsg13_lv_nmos[ijdsti]
-let forward  = forward + (junction + abs(junction))/2
-let junction = @n.xth.xmls_nb2.nsg13_lv_nmos[ijsbot] + @n.xth.xmls_nb2.nsg13_lv_nmos[ijsgat] + @n.xth.xmls_nb2.nsg13_lv_nmos[ijssti]
-let forward  = forward + (junction + abs(junction))/2
-let junction = @n.xth.xmls_nb2.nsg13_lv_nmos[ijdbot] + @n.xth.xmls_nb2.nsg13_lv_nmos[ijdgat] + @n.xth.xmls_nb2.nsg13_lv_nmos[ijdsti]
-let forward  = forward + (junction + abs(junction))/2
-let junction = @n.xth.xmg_n.nsg13_lv_nmos[ijsbot] + @n.xth.xmg_n.nsg13_lv_nmos[ijsgat] + @n.xth.xmg_n.nsg13_lv_nmos[ijssti]
-let forward  = forward + (junction + abs(junction))/2
-let junction = @n.xth.xmg_n.nsg13_lv_nmos[ijdbot] + @n.xth.xmg_n.nsg13_lv_nmos[ijdgat] + @n.xth.xmg_n.nsg13_lv_nmos[ijdsti]
-let forward  = forward + (junction + abs(junction))/2
-let junction = @n.xth.xmgd_n.nsg13_lv_nmos[ijsbot] + @n.xth.xmgd_n.nsg13_lv_nmos[ijsgat] + @n.xth.xmgd_n.nsg13_lv_nmos[ijssti]
-let forward  = forward + (junction + abs(junction))/2
-let junction = @n.xth.xmgd_n.nsg13_lv_nmos[ijdbot] + @n.xth.xmgd_n.nsg13_lv_nmos[ijdgat] + @n.xth.xmgd_n.nsg13_lv_nmos[ijdsti]
-let forward  = forward + (junction + abs(junction))/2
+foreach dev $vneg_devices
+  foreach side s d
+    let junction = @n.xth.{$dev}.nsg13_lv_nmos[ij{$side}bot] + @n.xth.{$dev}.nsg13_lv_nmos[ij{$side}gat] + @n.xth.{$dev}.nsg13_lv_nmos[ij{$side}sti]
+    let forward  = forward + (junction + abs(junction))/2
+  end
+end
 let forward_pa = 1e12*forward
 
 if chk_error < 0.01
