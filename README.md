@@ -34,7 +34,7 @@ transistor gate.
 ## 2 Results
 
 Every figure in this section comes from one run of `make test` (the CI command) on a clean clone
-of commit 4ad5383; later commits change only documents and the wording of signoff/pending. The
+of commit 925330e; later commits change only documents and the wording of signoff/pending. The
 run signs off the drawn core with `signoff run signoff/dac_core.toml` and then the converter with
 `signoff run signoff/spidra.toml`. Every bench that holds the array (dac, adc10, adc5, adc_modes,
 adc_startup) simulates dac_core as extracted from its layout by the sign-off's extraction

@@ -308,12 +308,13 @@ helped, and why ngspice at times named no node ("cause unrecorded"), since its N
 A current-limited tail and a dead-supply start made such an iterate rarer, not impossible.
 
 The same deck passed with 1 pF on each supply node, with a 0.2 ns or 1 ns maximum step, and at
-1 C. Over 30 runs at that crossing, each with the latch clock moved by a further 1.7 ps, the deck
-as it was stopped once, and none of 30 stopped with 1 pF on each supply node. Every bench
-supply behind a source resistor (cmp_decide, cmp_noise, cmp_hyst, dac and the whole-converter
-decks) now carries 1 pF of decoupling, as every rail of the die does, so that a Newton iterate on
-the supply node is held by the capacitor's conductance over the step. ``make crossings`` then ran
-with no stop.
+1 C. These runs, and those below, were copies of the cmp_decide deck as the sign-off wrote it for
+that crossing (schematic comparator), edited and run with ngspice outside the sign-off. Over 30
+runs at that crossing, each with the latch clock moved by a further 1.7 ps, the deck as it was
+stopped once, and none of 30 stopped with 1 pF on each supply node. Every bench supply behind a
+source resistor (cmp_decide, cmp_noise, cmp_hyst, dac and the whole-converter decks) now carries
+1 pF of decoupling, as every rail of the die does, so that a Newton iterate on the supply node is
+held by the capacitor's conductance over the step. ``make crossings`` then ran with no stop.
 
 ## 33 Junctions at the hold-gate rail
 
