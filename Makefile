@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/spidra.toml
 VVP     := build/rtl/spidra_cosim.vvp
 
-.PHONY: all rtl demo logic-test measure-test test signoff crossings clean
+.PHONY: all rtl demo logic-test measure-test model-test test signoff crossings clean
 
 all: rtl layout
 
@@ -49,8 +49,12 @@ kit-rules: layout
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
+# The logic bench and reset test, as the sign-off runs them
 logic-test:
-	bash tests/logic/run.sh
+	$(SIGNOFF) sim $(CONFIG) logic --corner typ --out build/logic
+
+model-test:
+	$(PYTHON_EXE) -m unittest tests/model/test_model.py
 
 measure-test:
 	bash tests/endpoints/run.sh
@@ -61,7 +65,7 @@ signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
 
 # The open items are printed first, so that the sign-off verdict is the last line.
-test: logic-test measure-test kit-rules
+test: model-test measure-test kit-rules
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	$(MAKE) --no-print-directory signoff
@@ -81,6 +85,20 @@ crossings: rtl layout
 	    '$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0' \
 	    > build/crossings.md
 	mv build/crossings.md doc/crossings.md
+
+# ---------------------------------------------------------------------------
+# Datasheet curves, outside CI
+# ---------------------------------------------------------------------------
+.PHONY: power plots
+
+# Power of each block in 10-bit conversion at the typical corner
+power: rtl layout
+	$(SIGNOFF) sim benches/datasheet.toml adc_power --corner typ --samples 0 --out build/datasheet
+
+# The curves read the last sign-off run and the power run, and are committed,
+# so they are renewed by hand after either changes.
+plots:
+	python3 model/plot_datasheet.py build/signoff/spidra/spec build/datasheet/spec doc
 
 clean:
 	rm -rf build

@@ -150,10 +150,14 @@ foreach unit 0 1 2
   let const.gains[$unit] = mag(v(xcmp{$unit}.outp) - v(xcmp{$unit}.outn))[0]
 end
 
-* preamplifier output noise, referred through the gain
+* preamplifier output noise, referred through the gain, and its input-referred
+* density written beside the log for the datasheet
 foreach unit 0 1 2
   noise v(xcmp{$unit}.outp, xcmp{$unit}.outn) vhold{$unit} dec 20 1k 1g
   let const.noises[$unit] = 1e3 * onoise_total / const.gains[$unit]
+  setplot previous
+  let input_density = onoise_spectrum / const.gains[$unit]
+  wrdata preamp_density_{$unit}.txt input_density
 end
 
 * latch inputs at the preamplifier levels, turn-on of the cross-coupled PMOS

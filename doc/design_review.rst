@@ -27,7 +27,7 @@ The first review found the faults listed in the following table.
      - w changes on the falling clock edge inside the reset clock, while en is low. The one
        exception is its return to zero in the first track clock, while S1, S2 and the balance
        switch tie the array to the input.
-     - Logic test ``tests/logic`` (w change while share is high or on a rising edge fails), and the
+     - ``logic`` bench, row logic_bench (w change while share is high or on a rising edge fails), and the
        ``dac`` bench driving w with the converter's timing (carry_dnl).
    * - 2
      - A single-step MSB level has S2 closed since reset, while a two-step level closes S2 onto the
@@ -35,7 +35,7 @@ The first review found the faults listed in the following table.
      - serious
      - Every 10-bit trial is a two-step level, with a zero LSB word for the MSB trials. A 10-bit
        frame takes 20 steps.
-     - Logic test (20 steps in a 10-bit frame, 5 in a 5-bit frame), ``dac`` bench (carry_dnl) and
+     - ``logic`` bench (20 steps in a 10-bit frame, 5 in a 5-bit frame), ``dac`` bench (carry_dnl) and
        ``adc10`` (codes_10bit).
    * - 3
      - With vdac at 0 at the sampling edge, the comparator input pair is steered, and the charge of
@@ -120,7 +120,7 @@ run on the shortest bench that shows it, as listed in the following table.
      - serious
      - A frame starts with tracking, and the mode sampled at that clock sets the frame's track
        length.
-     - Logic test (a 5-bit to 10-bit change gets 23 track clocks) and ``adc_modes`` (a 5-bit to
+     - ``logic`` bench (a 5-bit to 10-bit change gets 23 track clocks) and ``adc_modes`` (a 5-bit to
        10-bit change with a full-scale input step).
 
 3 Faults found in simulation

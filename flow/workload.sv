@@ -1,0 +1,110 @@
+// ============================================================================
+// workload.sv  -  10-bit conversion workload of the routed netlist
+// ============================================================================
+
+`timescale 1ns/1ps
+
+module workload;
+
+    localparam real PERIOD = 250.0;
+    localparam int  FRAMES = 32;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       mode = 1'b1;
+    logic       dout = 1'b0;
+    logic       track, share, clear, cmp_en, valid;
+    logic [4:0] w;
+    logic [9:0] data;
+
+    spidra_ctrl dut (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .mode   (mode),
+        .dout   (dout),
+        .track  (track),
+        .share  (share),
+        .clear  (clear),
+        .cmp_en (cmp_en),
+        .w      (w),
+        .data   (data),
+        .valid  (valid)
+    );
+
+    always #(PERIOD / 2) clk = !clk;
+
+    // ------------------------------------------------------------------------
+    // Two-step DAC, hold and comparator (levels in units of Vref)
+    // ------------------------------------------------------------------------
+    real vin   = 0.0;
+    real vhold = 0.0;
+    real vdac  = 0.0;
+    real vct   = 0.0;
+
+    always @(negedge track) vhold = vin;
+
+    always @(negedge share) begin
+        vdac = 0.0;
+        if (clear) vct = 0.0;
+    end
+
+    always @(posedge share)
+        if (!track) begin
+            vdac = (w + vct) / 32.0;
+            vct  = vdac;
+        end
+
+    always @(negedge clk)
+        if (cmp_en) dout <= #20 (vhold > vdac);
+
+    // ------------------------------------------------------------------------
+    // Conversions at code centres
+    // ------------------------------------------------------------------------
+    // The input is set at valid, held through the next frame's track phase
+    // and converted in that frame.
+    integer seed = 7;
+    int     code_in;
+    int     frames = 0;
+    int     wrong = 0;
+    string  vcd_file;
+
+    task automatic next_input();
+        code_in = $random(seed) & 10'h3ff;
+        vin     = (code_in + 0.5) / 1024.0;
+    endtask
+
+    always @(posedge clk)
+        if (valid) begin
+            #1;
+            frames++;
+            if (data !== 10'(code_in)) begin
+                wrong++;
+                $display("wrong code %0d, expected %0d", data, code_in);
+            end
+            next_input();
+        end
+
+    initial begin
+        if (!$value$plusargs("vcd=%s", vcd_file)) begin
+            $display("no +vcd= file given");
+            $fatal(1);
+        end
+
+        next_input();
+        #(10 * PERIOD) rst_n = 1'b1;
+
+        // The dump starts with the first full frame after reset.
+        @(posedge valid);
+        @(negedge clk);
+        $dumpfile(vcd_file);
+        $dumpvars(0, dut);
+
+        wait (frames == FRAMES + 1);
+        @(negedge clk);
+        $dumpoff;
+        $display("%0d conversions, %0d wrong", frames, wrong);
+        if (wrong != 0) $fatal(1);
+        $finish;
+    end
+
+endmodule

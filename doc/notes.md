@@ -327,3 +327,26 @@ stays reversed (``th`` prints the smallest vdd - vneg, 0 V at the dead start), a
 forward current inside the well is 0.0001 to 0.024 pA, from nodes kicked briefly below vneg at
 the hold edges (``signoff sim benches/crossings.toml th``, schematic, typ, slow, fast and the six
 crossings). The hold droop at ff, 85 C, 1.08 V went from 0.20 to 0.19 LSB.
+
+## 34 A shared rail with sense sources in the power bench
+
+The first power-by-block deck placed the five blocks on one 1 pF rail and fed each through a 0 V
+sense source. At typ it stopped at 19.6 us, in the first 10-bit frame, with a step of 6e-21 s and
+"trouble with" the isolbox diode of th (``signoff sim benches/datasheet.toml adc_power``). With
+``set ngdebug`` the convergence test reported "node vdd is nan" at every retry, the mechanism of
+note 32 on the shared rail. Each block now takes its own 10 ohm and 1 pF from the supply, and its
+current is read from the drop on its resistor. The run then finished, and the four blocks add up to
+15.16 uW against 15.13 uW from the supply sources of ``adc10``.
+
+## 35 A circuit fault that the model cannot see
+
+The first candidate for the circuit fault that moves a figure of the model was the comparator's
+input pair drawn twice as wide (8 um). The model bench at typ, on a copy of its netlist edited by
+hand, gave p = 0.176 against 0.158, a gain error of -2.21 against -1.96 LSB, and input noise of
+0.126 against 0.158 mV. Its carry error stayed at 0.05 LSB, its yield at 100 % and its SNDR rose
+from 57.7 to 58.5 dB, so no row of the model failed, and the wider pair is in fact quieter. The
+planted fault is instead the NMOS of the hold-gate driver with its source on vss in place of vneg,
+which leaves the track switch gate at 0 V in hold. The model takes the hold drift from its ``th``
+runs, and at ff, 85 C, 1.08 V it read -384 V/s at 0.25 V in place of -9.2 V/s. Its nominal INL went
+to -6.4 LSB, its yield from 100 % to 0 and its SNDR to 48.9 dB (model bench at fast, 1.08 V, netlist
+copy edited by hand). The fault entry holds it to model_yield.
