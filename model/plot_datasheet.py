@@ -138,7 +138,7 @@ def codes(spec, output):
     left.legend(fontsize=7)
     right.set_xticks(range(4), [str(code) for code in targets_10bit])
     right.set_xlabel("10-bit code centre")
-    right.set_ylim(-3.5, 1.5)
+    right.set_ylim(-1.5, 3.5)
     right.set_title("10-bit: o endpoint line, x ideal centre", fontsize=9)
     for axes in (left, right):
         axes.axhline(0, color="0.6", lw=0.5)

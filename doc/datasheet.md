@@ -1,0 +1,234 @@
+# Spidra 10-bit SAR ADC channel, datasheet
+
+## 1 Description
+
+Spidra is a 10-bit successive-approximation ADC channel for neural-recording sensor arrays on
+IHP SG13G2, small enough for hundreds of channels on one die. It runs from a 1.08 to 1.32 V supply
+over 0 to 85 C and converts 0 to 0.5 V against a 0.5 V reference. Its DAC is the multi-step
+binary-weighted capacitive DAC of "Multi-step Binary-weighted Capacitive Digital-to-Analog
+Converter Architecture" (Section II). A 5-bit binary array of 31 cap_cmim units and a terminating
+unit Ct resolves ten bits in two charge-sharing steps, so 32 units of 150 fF serve for 1024
+levels. A mode input selects 10-bit conversion at 62.5 kS/s or single-step 5-bit conversion at
+250 kS/s, both from a 4 MHz clock.
+
+Every 10-bit trial level is built in two steps. The first step applies the lower word with Ct
+cleared, and the second applies the upper word and shares Ct's charge into the array, so that
+
+    V(vdac) = Vref * (MSB/32 + LSB/1024)
+
+There is no trim. Offset and gain are taken out by the endpoint line, and every linearity figure
+below is measured against that line.
+
+## 2 Block diagram
+
+The channel is built from five analog blocks and one logic block, connected as shown below. Every
+logic output enters the analog blocks through a transistor gate.
+
+```
+ vin --10k--+--[th]--vhold-----------------------> inp [cmp] dout ----> +-------------+
+            |   | balance switch                       ^   ^ lclk ^ rst |             |--> data[9:0]
+            |   +-----------------+---vdac-----------> inn |            | spidra_ctrl |--> valid
+            |                     |                        |            |    (SV)     |<-- mode
+ vref --> [dac_drv] --bp[4:0]--> [dac_core]                |            |             |<-- rst_n
+            ^ w[4:0]   ^ en       ^ rst s1 s2              |            +-------------+
+            |          +---------[nol]---------------------+                  ^ clk
+            |                      ^ share clear cmp_en clk                   |
+            +----------------------+--- from spidra_ctrl ---------------------+
+```
+
+The blocks are listed in the following table.
+
+| Block | Contents |
+|---|---|
+| th | NMOS track switch with a half-size dummy, 1.5 pF hold capacitor, balance switch from vin to vdac, hold-gate pump to -0.18 vdd in an isolated p-well |
+| dac_drv | one NAND2 and plate driver a group, binary-scaled, between vref and vss |
+| dac_core | 31 units and Ct, S1, S2, SRST and the dummy resistor of the terminating branch, drawn in common-centroid form with a dummy ring |
+| cmp | rhigh-biased PMOS-input preamplifier with diode loads and cross-coupled sinks, output equalizer, StrongARM latch, SR latch |
+| nol | NAND-based non-overlap generator of rst (phase 1), s2 (phase 2), s1 (phase 2a), en and the latch clock |
+| spidra_ctrl | frame counter, SAR register and step sequencer in SystemVerilog |
+
+## 3 Ports
+
+The ports of the analog top `spidra` are listed in the following table.
+
+| Port | Direction | Description |
+|---|---|---|
+| vin | in | analog input, 0 to 0.5 V |
+| vref | in | DAC reference, 0.5 V |
+| vdd, vss | supply | 1.08 to 1.32 V |
+| clk | in | 4 MHz clock |
+| track, share, clear, cmp_en, w4..w0 | in | sequence from spidra_ctrl |
+| dout | out | comparator decision, high when the held input is above the DAC level |
+
+The ports of the control logic `spidra_ctrl` are listed in the following table.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | 4 MHz clock |
+| rst_n | in | reset, asserted asynchronously, released synchronously |
+| mode | in | 1 for 10-bit conversion, 0 for 5-bit, sampled at the start of each frame |
+| dout | in | comparator decision |
+| track, share, clear, cmp_en, w[4:0] | out | sequence to the analog top |
+| data[9:0] | out | result, a 5-bit code on data[9:5] with data[4:0] zero |
+| valid | out | high for one clock when data holds a new result |
+
+## 4 Timing
+
+A frame starts with tracking, and the mode sampled at its first clock sets its length. The input
+is sampled when track falls, one clock before the first reset clock. Each step takes two clocks: a
+reset clock, in which vdac is grounded and the plates are at 0 V, and a share clock, in which the
+plates carry the word and Ct is connected. The comparator is strobed at the falling edge inside the
+share clock of each compared step, and its decision is read at the next rising edge. The frames are
+listed in the following table.
+
+| Mode | Clocks | Track clocks | Steps | Compared steps | Rate |
+|---|---|---|---|---|---|
+| 10-bit (mode = 1) | 64 | 23 | 20 | 10 | 62.5 kS/s |
+| 5-bit (mode = 0) | 16 | 5 | 5 | 5 | 250 kS/s |
+
+The sequence obeys the rules listed in the following table, which the logic bench checks.
+
+| Signal | Rule |
+|---|---|
+| w | changes at a falling clock edge while share is low, and returns to zero at the falling edge of the first track clock |
+| clear | changes at a falling clock edge inside the share clock. With clear high, Ct is reset with the array |
+| share, track, cmp_en, data, valid | change at rising clock edges |
+| share falls | S1 opens, then S2, then SRST closes, then en falls |
+| share rises | SRST opens, then en rises and S1 and S2 close |
+| valid | high for one clock, with data holding the result |
+
+A mode change during a frame takes effect in the next frame. rst_n resets the logic asynchronously,
+and during reset the converter tracks and valid is low. After the release the reset synchroniser
+adds two clocks, so the first frame after reset tracks for 25 clocks in 10-bit mode (7 in 5-bit
+mode). An input below 0 V or above Vref converts to zero or full scale.
+
+## 5 Electrical characteristics
+
+The sign-off runs every bench at three corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
+passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Every figure in this section comes from one
+run of `make test` on a clean clone of commit 8965b28, except the power by block, which comes from
+`make power` on the same commit. The source column says whether a figure comes from the model, the
+schematic or the extracted layout. Benches that hold the array simulate dac_core as extracted from
+its layout (capacitance only), while th, cmp, nol and dac_drv are schematics with estimated wire
+loads. The minimum and maximum are over the three corners. The characteristics are listed in the
+following table.
+
+| Parameter | Min | Typ | Max | Unit | Limit | Source, bench |
+|---|---|---|---|---|---|---|
+| Resolution | | 10 or 5 | | bits | | |
+| Conversion rate, 10-bit and 5-bit | | 62.5 and 250 | | kS/s | | |
+| Input range | 0 | | 0.5 | V | | |
+| DNL at 31-32 and 511-512, worst | 0.017 | 0.065 | 0.260 | LSB | <= 0.6 | extracted core, dac |
+| The same, 30 mismatch samples at slow | 0.037 | | 0.396 | LSB | <= 1 | extracted core, dac |
+| The same at 1.0 V, typ (stretch) | | 0.045 | | LSB | <= 1 | extracted core, dac |
+| Code error at 31, 32, 511, 512 after endpoint removal | | 0 | 0 | LSB | <= 1 | extracted core, adc10 |
+| Code error at the same codes against ideal centres | 2 | 2 | 3 | LSB | <= 1 (own row, missed) | extracted core, adc10 |
+| Gain error at code 512, before endpoint removal | -2.25 | -1.96 | -1.78 | LSB | | extracted core, dac |
+| Wrong 5-bit conversions of 16 at 250 kS/s | | 0 | 0 | | 0 | extracted core, adc5 |
+| Wrong conversions, both modes, mode changes, over-range, reset | | 0 | 0 | | 0 | extracted core, adc_modes |
+| Wrong first results from a dead supply | | 0 | 0 | | 0 | extracted core, adc_startup |
+| Comparator input-referred noise | 0.148 | 0.158 | 0.185 | mV rms | <= 0.2 | schematic, cmp_noise |
+| Preamplifier hysteresis, 30 samples at slow and fast | 0.006 | | 0.011 | LSB | <= 0.25 | schematic, cmp_hyst |
+| Hold droop over a 10-bit conversion | 0.0014 | 0.0031 | 0.087 | LSB | <= 0.5 (own row) | schematic, th |
+| Hold node movement at the last decision | 0.032 | 0.039 | 0.220 | LSB | <= 0.25 (own row) | schematic, th_kick |
+| Largest vdd - vneg on the hold-gate rail | 1.275 | 1.417 | 1.543 | V | <= 1.6 (own row) | schematic, th |
+| Analog power, 10-bit mode, from vdd and vref | 8.49 | 15.13 | 30.38 | uW | <= 20 at typ | extracted core, adc10 |
+| Logic power at 4 MHz, typ, routed netlist | | 17.11 | | uW | reported | flow |
+| Model carry DNL against the transistors | 0.010 | 0.036 | 0.047 | LSB | <= 0.2 | model, model |
+| Model yield, 1000 draws at 1.08 V | 100 | | 100 | % | >= 99 | model, model |
+| Model SNDR, 10-bit, -0.5 dBFS sine (stretch) | 56.80 | 57.68 | 57.99 | dB | >= 56 | model, model |
+| Model INL, nominal array | | 0.12 | 0.26 | LSB | | model, model |
+
+The noise figure is the root sum of the preamplifier's .noise, referred through its gain, and the
+StrongARM's integration-phase noise referred through the same gain. ngspice has no periodic noise
+analysis and its devices are silent in transient, so both terms are estimates from .noise. The
+analog power at slow and fast is printed for reference, and the limit holds at typ.
+
+## 6 The model
+
+model/spidra_model.py models the two-step converter from the charge on vdac and Ct. A cleared step
+gives V1 = Vref sum(L C)/Ctot + b1, and a shared step V2 = Vref sum(M C)/Ctot + h V1 + b2, where the
+group capacitances C hold the units, each with its own mismatch draw, and the bottom-plate wiring to
+vdac. Ctot is the capacitance on vdac in a share clock, h the part of Ct's charge carried into the
+next step, and b1 and b2 the charge injected by SRST, S1 and S2. On top of the levels come the hold
+pedestal and drift, which vary with the input, the kT/C noise of the hold capacitor, of each vdac
+reset and of Ct's sample, and the comparator noise at every decision. Comparator offset is not
+modelled, because the endpoint line removes it.
+
+Its parameters come from block runs that the model bench makes at each corner on the sign-off's own
+netlist, with dac_core extracted. An ac run gives the unit and hold capacitance, the extracted
+netlist gives the unit area and the wiring of each group and of Ct to vdac, and the kit's mismatch
+library gives sigma(dC/C) = 1 %/sqrt(area in um2), 0.1 % for a unit. A run of the DAC with its
+comparator load gives Ctot from the cleared step of word 16, h from the shared step of code 16, and
+b1 and b2 from code 0. The three th runs at 0.05, 0.25 and 0.45 V give the pedestal and the drift
+over a conversion, and the cmp_noise bench gives the comparator noise. The same DAC run holds codes
+0, 31, 32, 511, 512 and 1023, whose transistor carry DNL is the figure that the model must match.
+The parameters of the three corners are listed in the following table, in units of one array unit.
+
+| Parameter | typ | slow | fast |
+|---|---|---|---|
+| p, capacitance on vdac to fixed potentials | 0.158 | 0.141 | 0.186 |
+| bottom-plate wiring to vdac, all groups | 0.420 | 0.382 | 0.466 |
+| q - c, held charge beyond Ct | 0.0183 | 0.0172 | 0.0144 |
+| c, ct_top to vdac wiring | 0.0108 | 0.0099 | 0.0120 |
+
+The model's p leaves the bottom-plate wiring out, because that wiring moves with the plates and
+adds to the group weights. The dac bench takes its own p estimate from the step of code 32 alone,
+which counts the wiring in the unit, so its figure is smaller (0.11 to 0.14).
+
+## 7 Curves
+
+The curves below are drawn by model/plot_datasheet.py (`make plots`) from the sign-off run and the
+power run named in section 5.
+
+DNL and INL of the model at typ, nominal array, with the transistor carries of the same bench
+marked. The steps of the INL are the group wiring, which is close to binary but not exact.
+
+![DNL and INL](linearity.png)
+
+Output noise density of the preamplifier over its low-frequency gain at typ, at inputs of 0, 0.25
+and 0.5 V (cmp_noise, schematic).
+
+![Noise density](noise_density.png)
+
+Analog power by block at typ in 10-bit mode (adc_power, extracted core). The preamplifier and its
+bias take most of it.
+
+![Power by block](power_blocks.png)
+
+Code tests at the three corners: the sixteen 5-bit conversions of adc5 and the four 10-bit codes of
+adc10, on the endpoint line and at the ideal centres.
+
+![Code tests](code_tests.png)
+
+## 8 Control logic
+
+spidra_ctrl goes through the kit's stock OpenROAD flow for ihp-sg13g2 by flow/run.sh, with
+CORNERS = slow fast and a 5 % early and late derate in the SDC. The routed block has 334 cells
+(50 flip-flops) in a core of 8622 um2, no routing or antenna violation, a worst setup slack of 9.643
+ns and a worst hold slack of 0.138 ns over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+libraries. Its power, 17.11 uW at typ, is taken from a zero-delay simulation of the routed
+netlist through 32 10-bit conversions. The logic bench checks every result and sequence rule of
+section 4 in 1504 checks over 140 results, and the reset test finds no unknown output after reset.
+
+## 9 Layout
+
+dac_core is drawn by layout/dac_core.py from the kit's PCells: the 31 units and Ct in
+common-centroid order inside a ring of dummy units, with S1, S2, SRST and the dummy resistor beside
+Ct. It measures 126.4 x 111.0 um (14024 um2), passes the kit's DRC and matches its schematic in LVS
+(36 devices, 10 ports), and its extraction gives 359.7 fF of wiring.
+
+![dac_core layout](dac_core.png)
+
+## 10 Open items
+
+The items still open are listed below. signoff/pending holds the same.
+
+- The raw code error at codes 511 and 512 is 2 to 3 LSB against ideal centres, the drawn array's
+  gain error of -1.8 to -2.3 LSB. The specification takes code errors after endpoint offset and
+  gain removal, where the error is 0. Three draws of the top-plate wiring are recorded in the design
+  notes.
+- th, cmp, nol and dac_drv are not drawn. Their wiring loads are estimates, and the isolated
+  p-well's area and tie in th are estimates too.
+- The logic takes more power than the analog blocks, mostly in 50 registers clocked every cycle.
+  The stock platform offers no clock gating cell.
