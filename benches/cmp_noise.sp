@@ -150,8 +150,8 @@ foreach unit 0 1 2
   let const.gains[$unit] = mag(v(xcmp{$unit}.outp) - v(xcmp{$unit}.outn))[0]
 end
 
-* preamplifier output noise, referred through the gain, and its input-referred
-* density written beside the log for the datasheet
+* preamplifier output noise, referred through the gain, and its output density
+* over that gain written beside the log for the datasheet
 foreach unit 0 1 2
   noise v(xcmp{$unit}.outp, xcmp{$unit}.outn) vhold{$unit} dec 20 1k 1g
   let const.noises[$unit] = 1e3 * onoise_total / const.gains[$unit]

@@ -7,7 +7,6 @@
 # POWER_FOLDER the spec/ folder of `make power`. Every value is read from the
 # runs' logs and the model's parameter files, and a missing one stops the script.
 
-import re
 import sys
 from pathlib import Path
 
@@ -17,27 +16,18 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bench  # noqa: E402
 import spidra_model as model  # noqa: E402
 
 CORNERS = ("typ", "slow", "fast")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 SIZE = (5.0, 3.2)
 
 
 def figures(path, names):
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        sys.exit(f"plot_datasheet: {error}")
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        sys.exit(f"plot_datasheet: {path} lacks {' '.join(missing)}")
-    return {name: found[name] for name in names}
+        return bench.read_figures(Path(path).read_text(), names)
+    except (OSError, bench.BenchError) as error:
+        sys.exit(f"plot_datasheet: {path}: {error}")
 
 
 def save(figure, folder, name):
