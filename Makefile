@@ -22,13 +22,13 @@ $(VVP): rtl/spidra_ctrl.sv benches/spidra_cosim.sv
 # ---------------------------------------------------------------------------
 # Conversion demonstration, typical corner
 # ---------------------------------------------------------------------------
-demo: rtl
-	$(SIGNOFF) sim $(CONFIG) adc10 --corner typ --out build/demo
+demo: rtl layout
+	bash benches/demo.sh
 
 # ---------------------------------------------------------------------------
 # Layout of the DAC core, and the kit's rules measured on it
 # ---------------------------------------------------------------------------
-.PHONY: layout picture kit-rules
+.PHONY: layout picture kit-rules route-capacitance
 
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE   ?= python3
@@ -41,6 +41,10 @@ build/layout/dac_core.gds: layout/dac_core.py
 # The picture in doc/ is committed, so it is renewed by hand after a layout change.
 picture: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot_dac_core.py
+
+# Capacitance per um of test lines, the basis of the estimated route loads
+route-capacitance:
+	$(PYTHON_EXE) layout/route_capacitance.py
 
 kit-rules: layout
 	bash tests/kit_rules/run.sh

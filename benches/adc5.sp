@@ -17,24 +17,25 @@ Vrst  rst_s  0 pwl(0 0 300n 0 301n {vdd})
 Vmode mode_s 0 0
 
 * input, code centres alternating low and high after a settling frame
-* Each new level arrives during the conversion before, so the five-clock track
-* window sees the whole step.
+* The codes reach both ends and both sides of the 8, 16 and 24 carries. Each new
+* level arrives during the conversion before, so the five-clock track window sees
+* the whole step.
 Vin vin_s 0 pwl(0 {0.5*lsb5}
 + {t0+1*tframe+2.5u} {0.5*lsb5} {t0+1*tframe+2.501u} {31.5*lsb5}
-+ {t0+2*tframe+2.5u} {31.5*lsb5} {t0+2*tframe+2.501u} {1.5*lsb5}
-+ {t0+3*tframe+2.5u} {1.5*lsb5} {t0+3*tframe+2.501u} {30.5*lsb5}
-+ {t0+4*tframe+2.5u} {30.5*lsb5} {t0+4*tframe+2.501u} {2.5*lsb5}
-+ {t0+5*tframe+2.5u} {2.5*lsb5} {t0+5*tframe+2.501u} {29.5*lsb5}
-+ {t0+6*tframe+2.5u} {29.5*lsb5} {t0+6*tframe+2.501u} {3.5*lsb5}
-+ {t0+7*tframe+2.5u} {3.5*lsb5} {t0+7*tframe+2.501u} {28.5*lsb5}
-+ {t0+8*tframe+2.5u} {28.5*lsb5} {t0+8*tframe+2.501u} {4.5*lsb5}
-+ {t0+9*tframe+2.5u} {4.5*lsb5} {t0+9*tframe+2.501u} {27.5*lsb5}
-+ {t0+10*tframe+2.5u} {27.5*lsb5} {t0+10*tframe+2.501u} {5.5*lsb5}
-+ {t0+11*tframe+2.5u} {5.5*lsb5} {t0+11*tframe+2.501u} {26.5*lsb5}
-+ {t0+12*tframe+2.5u} {26.5*lsb5} {t0+12*tframe+2.501u} {6.5*lsb5}
-+ {t0+13*tframe+2.5u} {6.5*lsb5} {t0+13*tframe+2.501u} {25.5*lsb5}
-+ {t0+14*tframe+2.5u} {25.5*lsb5} {t0+14*tframe+2.501u} {7.5*lsb5}
-+ {t0+15*tframe+2.5u} {7.5*lsb5} {t0+15*tframe+2.501u} {24.5*lsb5})
++ {t0+2*tframe+2.5u} {31.5*lsb5} {t0+2*tframe+2.501u} {7.5*lsb5}
++ {t0+3*tframe+2.5u} {7.5*lsb5} {t0+3*tframe+2.501u} {24.5*lsb5}
++ {t0+4*tframe+2.5u} {24.5*lsb5} {t0+4*tframe+2.501u} {8.5*lsb5}
++ {t0+5*tframe+2.5u} {8.5*lsb5} {t0+5*tframe+2.501u} {23.5*lsb5}
++ {t0+6*tframe+2.5u} {23.5*lsb5} {t0+6*tframe+2.501u} {15.5*lsb5}
++ {t0+7*tframe+2.5u} {15.5*lsb5} {t0+7*tframe+2.501u} {29.5*lsb5}
++ {t0+8*tframe+2.5u} {29.5*lsb5} {t0+8*tframe+2.501u} {2.5*lsb5}
++ {t0+9*tframe+2.5u} {2.5*lsb5} {t0+9*tframe+2.501u} {16.5*lsb5}
++ {t0+10*tframe+2.5u} {16.5*lsb5} {t0+10*tframe+2.501u} {4.5*lsb5}
++ {t0+11*tframe+2.5u} {4.5*lsb5} {t0+11*tframe+2.501u} {27.5*lsb5}
++ {t0+12*tframe+2.5u} {27.5*lsb5} {t0+12*tframe+2.501u} {11.5*lsb5}
++ {t0+13*tframe+2.5u} {11.5*lsb5} {t0+13*tframe+2.501u} {19.5*lsb5}
++ {t0+14*tframe+2.5u} {19.5*lsb5} {t0+14*tframe+2.501u} {1.5*lsb5}
++ {t0+15*tframe+2.5u} {1.5*lsb5} {t0+15*tframe+2.501u} {30.5*lsb5})
 
 .save v(code) v(valid)
 .tran 5n {t0+17*tframe+500n}
@@ -58,18 +59,18 @@ Vin vin_s 0 pwl(0 {0.5*lsb5}
 .meas tran code16 find v(code) when v(valid)=0.5 fall=17
 .meas tran wrong_codes param='(abs(code1-0) > 0.5 ? 1 : 0)
 + + (abs(code2-992) > 0.5 ? 1 : 0)
-+ + (abs(code3-32) > 0.5 ? 1 : 0)
-+ + (abs(code4-960) > 0.5 ? 1 : 0)
-+ + (abs(code5-64) > 0.5 ? 1 : 0)
-+ + (abs(code6-928) > 0.5 ? 1 : 0)
-+ + (abs(code7-96) > 0.5 ? 1 : 0)
-+ + (abs(code8-896) > 0.5 ? 1 : 0)
-+ + (abs(code9-128) > 0.5 ? 1 : 0)
-+ + (abs(code10-864) > 0.5 ? 1 : 0)
-+ + (abs(code11-160) > 0.5 ? 1 : 0)
-+ + (abs(code12-832) > 0.5 ? 1 : 0)
-+ + (abs(code13-192) > 0.5 ? 1 : 0)
-+ + (abs(code14-800) > 0.5 ? 1 : 0)
-+ + (abs(code15-224) > 0.5 ? 1 : 0)
-+ + (abs(code16-768) > 0.5 ? 1 : 0)'
++ + (abs(code3-224) > 0.5 ? 1 : 0)
++ + (abs(code4-768) > 0.5 ? 1 : 0)
++ + (abs(code5-256) > 0.5 ? 1 : 0)
++ + (abs(code6-736) > 0.5 ? 1 : 0)
++ + (abs(code7-480) > 0.5 ? 1 : 0)
++ + (abs(code8-928) > 0.5 ? 1 : 0)
++ + (abs(code9-64) > 0.5 ? 1 : 0)
++ + (abs(code10-512) > 0.5 ? 1 : 0)
++ + (abs(code11-128) > 0.5 ? 1 : 0)
++ + (abs(code12-864) > 0.5 ? 1 : 0)
++ + (abs(code13-352) > 0.5 ? 1 : 0)
++ + (abs(code14-608) > 0.5 ? 1 : 0)
++ + (abs(code15-32) > 0.5 ? 1 : 0)
++ + (abs(code16-960) > 0.5 ? 1 : 0)'
 .end

@@ -21,8 +21,8 @@ Rrst  rst_s  rst_n 200
 Rmode mode_s mode  200
 
 * converter and its logic
-Xadc  vin vref vdd 0 clk track share clear cmp_en w4 w3 w2 w1 w0 dout spidra
-Xctrl clk rst_n mode dout track share clear cmp_en w4 w3 w2 w1 w0
+Xadc  vin vref vdd 0 clk track share clear cmp_en bias_en boost w4 w3 w2 w1 w0 dout spidra
+Xctrl clk rst_n mode dout track share clear cmp_en bias_en boost w4 w3 w2 w1 w0
 +     d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd 0 ctrl
 
 * data read out as a 10-bit number, a 5-bit code k reads as 32k

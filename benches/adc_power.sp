@@ -13,6 +13,7 @@ Spidra adc_power: analog power of each block in 10-bit conversion
 .include $ROOT/spice/dac_drv.sp
 .include $ROOT/spice/dac_core.sp
 .include $ROOT/spice/cmp.sp
+.include $ROOT/spice/routes.sp
 .include $ROOT/benches/ctrl.inc
 .param vdd=1.2 vref=0.5
 .param tframe=16u t0=875n t1='t0+4u'
@@ -54,10 +55,11 @@ Xth   vin vhold vdac track clk vdd_th 0 th
 Xnol  share clear cmp_en clk vdd_nol 0 rst s1 s2 en lclk nol
 Xdrv  w4 w3 w2 w1 w0 en vref vdd_drv 0 bp4 bp3 bp2 bp1 bp0 dac_drv
 Xcore bp4 bp3 bp2 bp1 bp0 vdac rst s1 s2 0 dac_core
-Xcmp  vhold vdac lclk rst dout vdd_cmp 0 cmp
+Xcmp  vhold vdac lclk rst bias_en boost dout vdd_cmp 0 cmp
+Xroutes vdac vhold bp4 bp3 bp2 bp1 bp0 s1 s2 rst en lclk dout 0 routes
 Cwire_clk clk 0 100f
 
-Xctrl clk rst_n mode dout track share clear cmp_en w4 w3 w2 w1 w0
+Xctrl clk rst_n mode dout track share clear cmp_en bias_en boost w4 w3 w2 w1 w0
 +     d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd 0 ctrl
 
 * ----------------------------------------------------------------------------

@@ -39,7 +39,10 @@ Vin   vin_s  0 pwl(0 {200.5*lsb} 12u {200.5*lsb} 12.001u {21.5*lsb5}
 
 .control
 save v(code) v(valid) v(vin_s) v(xadc.vhold) v(xadc.vdac)
-tran 5n $&tstop
+* Every node starts at 0 V with the supplies, so the run skips the operating
+* point. ngspice reached that point only through its transient fallback, as the
+* hold-gate rail and Ct float behind capacitors and junctions in a dead circuit.
+tran 5n $&tstop uic
 
 * results, read while valid falls and data still holds
 meas tran first_10bit find v(code) when v(valid)=0.5 fall=1

@@ -6,27 +6,29 @@
 
 module spidra_cosim (
     input  logic [3:0]  pins_in,
-    output logic [19:0] pins_out
+    output logic [21:0] pins_out
 );
 
-    logic       track, share, clear, cmp_en, valid;
+    logic       track, share, clear, cmp_en, bias_en, boost, valid;
     logic [4:0] w;
     logic [9:0] data;
 
     spidra_ctrl ctrl (
-        .clk    (pins_in[0]),
-        .rst_n  (pins_in[1]),
-        .mode   (pins_in[2]),
-        .dout   (pins_in[3]),
-        .track  (track),
-        .share  (share),
-        .clear  (clear),
-        .cmp_en (cmp_en),
-        .w      (w),
-        .data   (data),
-        .valid  (valid)
+        .clk     (pins_in[0]),
+        .rst_n   (pins_in[1]),
+        .mode    (pins_in[2]),
+        .dout    (pins_in[3]),
+        .track   (track),
+        .share   (share),
+        .clear   (clear),
+        .cmp_en  (cmp_en),
+        .bias_en (bias_en),
+        .boost   (boost),
+        .w       (w),
+        .data    (data),
+        .valid   (valid)
     );
 
-    assign pins_out = {track, share, clear, cmp_en, w, data, valid};
+    assign pins_out = {track, share, clear, cmp_en, bias_en, boost, w, data, valid};
 
 endmodule

@@ -43,7 +43,7 @@ set_false_path -hold -from [get_ports rst_n]
 # Every output must settle within 25 ns of the edge that launches it, long
 # before the analog blocks act on it half a clock later. w and clear are
 # launched at the falling edge.
-set rising_outputs  [get_ports {track share cmp_en data[*] valid}]
+set rising_outputs  [get_ports {track share cmp_en bias_en boost data[*] valid}]
 set falling_outputs [get_ports {w[*] clear}]
 
 set_output_delay -clock clk -max [expr {$clk_period - $settle}] $rising_outputs

@@ -13,22 +13,24 @@ module workload;
     logic       rst_n = 1'b0;
     logic       mode = 1'b1;
     logic       dout = 1'b0;
-    logic       track, share, clear, cmp_en, valid;
+    logic       track, share, clear, cmp_en, bias_en, boost, valid;
     logic [4:0] w;
     logic [9:0] data;
 
     spidra_ctrl dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .mode   (mode),
-        .dout   (dout),
-        .track  (track),
-        .share  (share),
-        .clear  (clear),
-        .cmp_en (cmp_en),
-        .w      (w),
-        .data   (data),
-        .valid  (valid)
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .mode    (mode),
+        .dout    (dout),
+        .track   (track),
+        .share   (share),
+        .clear   (clear),
+        .cmp_en  (cmp_en),
+        .bias_en (bias_en),
+        .boost   (boost),
+        .w       (w),
+        .data    (data),
+        .valid   (valid)
     );
 
     always #(PERIOD / 2) clk = !clk;

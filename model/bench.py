@@ -17,6 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spidra_model as model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("th", "dac_drv", "dac_core", "cmp", "nol")
 CARRY_CODES = (0, 31, 32, 511, 512, 1023)
 PARAMETER_CODE = 16
 SAMPLE_INPUTS = (0.05, 0.25, 0.45)
@@ -77,7 +78,9 @@ class Runner:
         for line in body.splitlines():
             words = line.split()
             if words and words[0].lower() == ".include" and "$ROOT/spice/" in line:
-                continue
+                if Path(words[1]).stem in CELLS:
+                    continue
+                line = line.replace("$ROOT", str(ROOT))
             if words and words[0].lower() == ".end":
                 break
             lines.append(line)

@@ -13,6 +13,8 @@ module spidra_ctrl (
     output logic       share,
     output logic       clear,
     output logic       cmp_en,
+    output logic       bias_en,
+    output logic       boost,
     output logic [4:0] w,
     output logic [9:0] data,
     output logic       valid
@@ -45,6 +47,8 @@ module spidra_ctrl (
     logic [9:0] trial_next;
     logic [5:0] track_now;
     logic [5:0] step_now;
+    logic       tail_next;
+    logic       boost_next;
 
     // ------------------------------------------------------------------------
     // Reset synchronizer
@@ -72,8 +76,18 @@ module spidra_ctrl (
     assign decided    = (cmp_en && !dout) ? (code & ~trial) : code;
     assign trial_next = (trial == 10'd0) ? 10'b10_0000_0000 : (trial >> 1);
 
+    // The comparator tail is on in the last track clock and the sample clock,
+    // and in the reset and share clocks of every compared step, so the input
+    // pair is in its decision state at the sampling edge and at each strobe.
+    assign tail_next  = count_next == track_next - 6'd1 || count_next == track_next ||
+                        (in_steps && (!wide_next || step_clock[1]));
+
+    // Only the 12-bit mode raises the tail current, so boost stays low in the
+    // 10-bit and 5-bit modes.
+    assign boost_next = 1'b0;
+
     // ------------------------------------------------------------------------
-    // Rising edge: frame counter, SAR register, share, track, cmp_en
+    // Rising edge: frame counter, SAR register, share, track, cmp_en, tail
     // ------------------------------------------------------------------------
     always_ff @(posedge clk or negedge run) begin
         if (!run) begin
@@ -85,6 +99,8 @@ module spidra_ctrl (
             track   <= 1'b1;
             share   <= 1'b1;
             cmp_en  <= 1'b0;
+            bias_en <= 1'b0;
+            boost   <= 1'b0;
             data    <= 10'd0;
             valid   <= 1'b0;
         end else begin
@@ -94,6 +110,8 @@ module spidra_ctrl (
             track   <= count_next < track_next;
             share   <= !in_steps || step_clock[0];
             cmp_en  <= in_steps && step_clock[0] && (!wide_next || step_clock[1]);
+            bias_en <= tail_next;
+            boost   <= boost_next;
             valid   <= started && frame_end;
 
             if (started && frame_end)

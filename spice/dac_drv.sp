@@ -100,4 +100,21 @@ XMD0u   bp0   pu0   vref  vss   sg13_lv_nmos w=0.5u   l=0.5u  ng=1    $ 1 unit, 
 XMD0p   bp0   nb0   vref  vref  sg13_lv_pmos w=1u     l=0.26u ng=1    $ 1 unit
 XMD0n   bp0   nb0   vss   vss   sg13_lv_nmos w=0.15u  l=0.26u ng=1    $ 1 unit, 5.7 kohm at tt
 
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+* The five bits sit in a row about 60 um long, the widest first. A gate net
+* runs along the fingers of its plate driver.
+Cwire_en    en    vss 4.4f     $ estimate, 60 um Metal2 past the five nands
+Cwire_nb4   nb4   vss 1.3f     $ estimate, 15 um Metal1 along 32 fingers
+Cwire_pu4   pu4   vss 0.9f     $ estimate, 10 um Metal1
+Cwire_nb3   nb3   vss 0.7f     $ estimate, 8 um Metal1
+Cwire_pu3   pu3   vss 0.5f     $ estimate, 6 um Metal1
+Cwire_nb2   nb2   vss 0.4f     $ estimate, 5 um Metal1
+Cwire_pu2   pu2   vss 0.4f     $ estimate, 5 um Metal1
+Cwire_nb1   nb1   vss 0.4f     $ estimate, 5 um Metal1
+Cwire_pu1   pu1   vss 0.4f     $ estimate, 5 um Metal1
+Cwire_nb0   nb0   vss 0.4f     $ estimate, 5 um Metal1
+Cwire_pu0   pu0   vss 0.4f     $ estimate, 5 um Metal1
+
 .ends dac_drv

@@ -102,4 +102,15 @@ XMl1n   l1      lx      vss vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 XMlcp   lclk    l1      vdd vdd sg13_lv_pmos w=2u    l=0.13u ng=1   $ latch clock inverter of cmp
 XMlcn   lclk    l1      vss vss sg13_lv_nmos w=1u    l=0.13u ng=1
 
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+* The block is about 20 x 12 um. Each output runs from its driver to the
+* block's edge, and the routes beyond it are in routes.sp.
+Cwire_s1    s1    vss 0.9f     $ estimate, 10 um Metal1
+Cwire_s2    s2    vss 0.9f     $ estimate, 10 um Metal1
+Cwire_rst   rst   vss 1.3f     $ estimate, 15 um Metal1, with the ok1 and e1 gates
+Cwire_en    en    vss 0.9f     $ estimate, 10 um Metal1
+Cwire_lclk  lclk  vss 0.9f     $ estimate, 10 um Metal1
+
 .ends nol

@@ -8,12 +8,13 @@ module tb_spidra_ctrl;
 
     localparam real PERIOD        = 250.0;
     localparam int  RESULT_CLOCKS = 140;
+    localparam int  FRAME_LIMIT   = 128;
 
     logic       clk   = 1'b0;
     logic       rst_n = 1'b1;
     logic       mode  = 1'b1;
     logic       dout  = 1'b0;
-    logic       track, share, clear, cmp_en, valid;
+    logic       track, share, clear, cmp_en, bias_en, boost, valid;
     logic [4:0] w;
     logic [9:0] data;
 
@@ -125,7 +126,7 @@ module tb_spidra_ctrl;
             clear_errors++;
         end
 
-    always @(share or track or cmp_en or valid or data)
+    always @(share or track or cmp_en or bias_en or boost or valid or data)
         if (reset_seen && rst_n && clk !== 1'b1) begin
             if (rise_errors == 0)
                 $display("FAIL %0t: a rising-edge output changed with clk %b", $realtime, clk);
@@ -140,12 +141,75 @@ module tb_spidra_ctrl;
         end
 
     always @(clk)
-        if (reset_seen && (^{track, share, clear, cmp_en, w, data, valid}) === 1'bx) begin
+        if (reset_seen &&
+            (^{track, share, clear, cmp_en, bias_en, boost, w, data, valid}) === 1'bx) begin
             if (unknown_clocks == 0)
-                $display("FAIL %0t: unknown output (%b %b %b %b %b %b %b)", $realtime,
-                         track, share, clear, cmp_en, w, data, valid);
+                $display("FAIL %0t: unknown output (%b %b %b %b %b %b %b %b %b)", $realtime,
+                         track, share, clear, cmp_en, bias_en, boost, w, data, valid);
             unknown_clocks++;
         end
+
+    // ------------------------------------------------------------------------
+    // Comparator tail, clock by clock
+    // ------------------------------------------------------------------------
+    // bias_en is wanted in the last track clock, in the sample clock, and in
+    // every share clock with cmp_en and the reset clock before it. A clock is
+    // judged one clock later, once its successor is known, and clocks next to
+    // a reset assertion are left to the reset checks because the reset moves
+    // track between edges.
+    int tail_errors    = 0;
+    int boost_errors   = 0;
+    int tail_history   = 0;
+    int tail_judged    = 0;
+    bit reset_recent   = 1'b0;
+    bit reset_previous = 1'b0;
+    bit track_before   = 1'b1;
+    bit track_then     = 1'b1;
+    bit cmp_en_then    = 1'b0;
+    bit bias_en_then   = 1'b0;
+
+    always @(negedge rst_n) begin
+        reset_recent = 1'b1;
+        #1;
+        if (bias_en !== 1'b0 || boost !== 1'b0) begin
+            if (tail_errors == 0)
+                $display("FAIL %0t: bias_en %b and boost %b 1 ns into a reset",
+                         $realtime, bias_en, boost);
+            tail_errors++;
+        end
+    end
+
+    always @(posedge clk) begin
+        bit wanted;
+        #1;
+        if (reset_seen) begin
+            if (boost !== 1'b0) begin
+                if (boost_errors == 0)
+                    $display("FAIL %0t: boost %b in the 10-bit or 5-bit mode", $realtime, boost);
+                boost_errors++;
+            end
+
+            wanted = (track_then && !track) || (!track_then && track_before) ||
+                     cmp_en_then || cmp_en;
+            if (tail_history >= 2 && !reset_recent && !reset_previous) begin
+                tail_judged++;
+                if (bias_en_then !== wanted) begin
+                    if (tail_errors == 0)
+                        $display("FAIL %0t: bias_en %b in the clock before, expected %b",
+                                 $realtime, bias_en_then, wanted);
+                    tail_errors++;
+                end
+            end
+
+            tail_history++;
+            reset_previous = reset_recent;
+            reset_recent   = 1'b0;
+            track_before   = track_then;
+            track_then     = track;
+            cmp_en_then    = cmp_en;
+            bias_en_then   = bias_en;
+        end
+    end
 
     // ------------------------------------------------------------------------
     // Frame monitor
@@ -160,6 +224,10 @@ module tb_spidra_ctrl;
     int         frames          = 0;
 
     int         track_clocks;
+    int         frame_clocks;
+    int         sample_clock;
+    bit         tail_bits [FRAME_LIMIT];
+    int         tail_frames [2] = '{0, 0};
     int         steps;
     int         strobes;
     bit         first_step_ok;
@@ -169,10 +237,13 @@ module tb_spidra_ctrl;
     // last finished frame, for the stimulus
     bit         last_mode;
     int         last_track_clocks;
+    int         last_tail_clocks;
     int         last_steps;
 
     task automatic clear_frame();
         track_clocks  = 0;
+        frame_clocks  = 0;
+        sample_clock  = -1;
         steps         = 0;
         strobes       = 0;
         first_step_ok = 1'b0;
@@ -205,6 +276,11 @@ module tb_spidra_ctrl;
         int         track_wanted;
         bit         levels_ok;
         bit         clears_ok;
+        bit         tail_wanted;
+        int         tail_wrong;
+        int         tail_clocks;
+        int         first_wrong;
+        int         offset;
         string      name;
 
         bits         = frame_mode ? 10 : 5;
@@ -243,6 +319,36 @@ module tb_spidra_ctrl;
 
         check(first_step_ok, "track falls one clock before the first reset clock");
 
+        // The tail is on in the clock before the sample and in the sample
+        // clock, then in clocks 3 and 4 of every four after the sample in a
+        // 10-bit frame (the second step of each trial) and in every step clock
+        // of a 5-bit frame.
+        tail_wrong  = 0;
+        tail_clocks = 0;
+        first_wrong = -1;
+        for (int i = 0; i < frame_clocks && i < FRAME_LIMIT; i++) begin
+            offset = i - sample_clock;
+            if (offset == -1 || offset == 0)
+                tail_wanted = 1'b1;
+            else if (offset > 0 && offset <= (frame_mode ? 40 : 10))
+                tail_wanted = !frame_mode || offset % 4 == 3 || offset % 4 == 0;
+            else
+                tail_wanted = 1'b0;
+            if (tail_bits[i]) tail_clocks++;
+            if (tail_bits[i] != tail_wanted) begin
+                if (first_wrong < 0) first_wrong = offset;
+                tail_wrong++;
+            end
+        end
+        if (tail_wrong != 0)
+            $display("FAIL %0t: bias_en wrong in %0d clocks of a %s frame, first at sample %+0d",
+                     $realtime, tail_wrong, name, first_wrong);
+        check(sample_clock > 0 && frame_clocks <= FRAME_LIMIT && tail_wrong == 0,
+              $sformatf("bias_en timing of a %s frame", name));
+        check(tail_clocks == (frame_mode ? 22 : 12),
+              $sformatf("%0d tail clocks in a %s frame", tail_clocks, name));
+        tail_frames[frame_mode]++;
+
         // The release passes a two-stage synchronizer ahead of the frame.
         if (after_reset)
             check(track_clocks >= track_wanted && track_clocks <= track_wanted + 2,
@@ -254,6 +360,7 @@ module tb_spidra_ctrl;
 
         last_mode         = frame_mode;
         last_track_clocks = track_clocks;
+        last_tail_clocks  = tail_clocks;
         last_steps        = steps;
     endfunction
 
@@ -275,7 +382,12 @@ module tb_spidra_ctrl;
                 after_reset = 1'b0;
             end
             if (track) track_clocks++;
-            if (!track && previous_track) track_fall = clock_index;
+            if (!track && previous_track) begin
+                track_fall   = clock_index;
+                sample_clock = frame_clocks;
+            end
+            if (frame_clocks < FRAME_LIMIT) tail_bits[frame_clocks] = bias_en;
+            frame_clocks++;
             if (!share && previous_share) begin
                 if (steps == 0) first_step_ok = (clock_index == track_fall + 1);
                 if (steps < 20) step_clear[steps] = clear;
@@ -313,6 +425,11 @@ module tb_spidra_ctrl;
         check(data === code, $sformatf("input %.6f Vref gave %0d, expected %0d", v, data, code));
     endtask
 
+    task automatic expect_tail_off(input string when);
+        check(bias_en === 1'b0 && boost === 1'b0,
+              $sformatf("bias_en %b and boost %b %s", bias_en, boost, when));
+    endtask
+
     task automatic expect_tracking(input string when);
         check(track === 1'b1 && share === 1'b1 && clear === 1'b1 && cmp_en === 1'b0 &&
               w === 5'd0 && valid === 1'b0,
@@ -331,12 +448,17 @@ module tb_spidra_ctrl;
         rst_n = 1'b0;
         #1;
         expect_tracking($sformatf("1 ns into a reset at clock %0d", clock));
+        expect_tail_off($sformatf("1 ns into a reset at clock %0d", clock));
         #(hold);
         expect_tracking($sformatf("at the end of a reset at clock %0d", clock));
+        expect_tail_off($sformatf("at the end of a reset at clock %0d", clock));
         rst_n = 1'b1;
         convert(v);
         check(frames == frames_before + 1,
               $sformatf("no result from a frame reset at clock %0d", clock));
+        check(last_tail_clocks == (mode ? 22 : 12),
+              $sformatf("%0d tail clocks in the first frame after a reset at clock %0d",
+                        last_tail_clocks, clock));
     endtask
 
     int centres [16] = '{0, 1, 15, 16, 31, 32, 33, 63, 64, 255, 511, 512, 513, 992, 1022, 1023};
@@ -354,6 +476,7 @@ module tb_spidra_ctrl;
         rst_n = 1'b0;
         #(3 * PERIOD);
         expect_tracking("in the power-on reset");
+        expect_tail_off("in the power-on reset");
         rst_n = 1'b1;
 
         // 10-bit codes
@@ -383,6 +506,8 @@ module tb_spidra_ctrl;
         check(last_mode == 1'b1 && last_track_clocks == 23 && last_steps == 20,
               $sformatf("%0d track clocks and %0d steps after a change to 10-bit mode",
                         last_track_clocks, last_steps));
+        check(last_tail_clocks == 22,
+              $sformatf("%0d tail clocks after a change to 10-bit mode", last_tail_clocks));
 
         // mode change inside a 10-bit frame
         vin = (300 + 0.5) / 1024.0;
@@ -395,6 +520,8 @@ module tb_spidra_ctrl;
         check(last_mode == 1'b0 && last_track_clocks == 5 && last_steps == 5,
               $sformatf("%0d track clocks and %0d steps after a change to 5-bit mode",
                         last_track_clocks, last_steps));
+        check(last_tail_clocks == 12,
+              $sformatf("%0d tail clocks after a change to 5-bit mode", last_tail_clocks));
 
         // mode change in the last clock of a frame, both ways
         vin = 0.4;
@@ -457,6 +584,8 @@ module tb_spidra_ctrl;
         rst_n = 1'b1;
         convert_to(0.8, 10'(25 << 5));
         check(last_mode == 1'b0, "a mode change during reset sets the first frame");
+        check(last_tail_clocks == 12,
+              $sformatf("%0d tail clocks in the first 5-bit frame after reset", last_tail_clocks));
         convert_to(0.8, 10'(25 << 5));
 
         // rule summaries
@@ -468,6 +597,12 @@ module tb_spidra_ctrl;
         check(rise_errors == 0,
               $sformatf("%0d changes of rising-edge outputs off the rising edge", rise_errors));
         check(strobe_errors == 0, $sformatf("%0d strobes in a reset clock", strobe_errors));
+        check(tail_errors == 0 && tail_judged > clock_index / 2,
+              $sformatf("%0d wrong clocks of bias_en in %0d judged", tail_errors, tail_judged));
+        check(boost_errors == 0, $sformatf("%0d clocks with boost high", boost_errors));
+        check(tail_frames[0] > 0 && tail_frames[1] > 0,
+              $sformatf("tail timing judged in %0d 5-bit and %0d 10-bit frames",
+                        tail_frames[0], tail_frames[1]));
         check(unknown_clocks == 0,
               $sformatf("%0d clock edges with an unknown output after reset", unknown_clocks));
 

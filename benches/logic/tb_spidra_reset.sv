@@ -12,7 +12,7 @@ module tb_spidra_reset;
     logic       rst_n;
     logic       mode = 1'b1;
     logic       dout = 1'b0;
-    logic       track, share, clear, cmp_en, valid;
+    logic       track, share, clear, cmp_en, bias_en, boost, valid;
     logic [4:0] w;
     logic [9:0] data;
 
@@ -42,19 +42,20 @@ module tb_spidra_reset;
     int results         = 0;
 
     function automatic bit outputs_unknown();
-        return (^{track, share, clear, cmp_en, w, data, valid}) === 1'bx;
+        return (^{track, share, clear, cmp_en, bias_en, boost, w, data, valid}) === 1'bx;
     endfunction
 
     function automatic void report_unknown(input string when);
         if (!unknown_now && unknown_outputs == 0)
-            $display("UNKNOWN %0t, %s: track %b share %b clear %b cmp_en %b w %b data %b valid %b",
-                     $realtime, when, track, share, clear, cmp_en, w, data, valid);
+            $display({"UNKNOWN %0t, %s: track %b share %b clear %b cmp_en %b bias_en %b ",
+                      "boost %b w %b data %b valid %b"}, $realtime, when, track, share, clear,
+                     cmp_en, bias_en, boost, w, data, valid);
         unknown_now = 1'b1;
     endfunction
 
     always @(negedge rst_n) applied = 1'b1;
 
-    always @(track or share or clear or cmp_en or w or data or valid)
+    always @(track or share or clear or cmp_en or bias_en or boost or w or data or valid)
         if (applied && outputs_unknown()) report_unknown("on a change");
 
     always @(clk) begin
