@@ -62,6 +62,7 @@ model-test:
 
 measure-test:
 	bash tests/endpoints/run.sh
+	bash tests/sine_fit/run.sh
 
 # The drawn core is signed off alone first, then the converter that holds it.
 signoff: rtl layout

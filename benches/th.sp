@@ -49,7 +49,7 @@ Vsample sample_n 0 {vsample}
 save v(vdd) v(vhold) v(xth.vneg) v(xth.vgh) v(xth.px) v(xth.py) v(lsb_n) v(sample_n) i(vchk_b)
 save @n.xchk.nsg13_lv_nmos[ijsbot] @n.xchk.nsg13_lv_nmos[ijsgat] @n.xchk.nsg13_lv_nmos[ijssti]
 * the NMOS devices that switch to vneg, their source and drain junctions
-set vneg_devices = ( xmls_na xmls_na2 xmls_nb xmls_nb2 xmg_n xmgd_n )
+set vneg_devices = ( xmls_na xmls_na2 xmls_nb xmls_nb2 xmg_n xmgd_n xmgp_n )
 foreach dev $vneg_devices
   foreach side s d
     save @n.xth.{$dev}.nsg13_lv_nmos[ij{$side}bot] @n.xth.{$dev}.nsg13_lv_nmos[ij{$side}gat] @n.xth.{$dev}.nsg13_lv_nmos[ij{$side}sti]

@@ -111,9 +111,10 @@ run on the shortest bench that shows it, as listed in the following table.
      - Only the carry rows would see the extracted array, so a gain error from the drawn array's
        wiring would pass the code rows.
      - serious
-     - Every bench that holds a DAC row or a code row is to simulate the extracted dac_core once it
-       is drawn, which the sign-off configuration does by giving dac_core its layout.
-     - Not built yet (layout of dac_core, see signoff/pending).
+     - Every bench that holds a DAC row or a code row simulates the extracted dac_core, which the
+       sign-off configuration does by giving dac_core its layout.
+     - dac, adc10, adc5, adc_modes, adc_startup, th_kick and the model bench, all on the extracted
+       core.
    * - 11
      - If a frame started at the sample, the first 10-bit frame after 5-bit mode would convert a
        sample tracked for only 5 clocks.
@@ -173,8 +174,9 @@ block's ports or budget, so it is recorded here with the other findings.
      - With 0 V sampled at the fast corner, the gate leakage of the hold-side NMOS dummy, which is
        on in hold, raises vhold by 0.72 LSB by the last decision.
      - minor
-     - None yet. The dummy is already at the smallest size that keeps it half of the switch.
-     - strobe_kick (open, see signoff/pending).
+     - The dummy's gate is driven to vgh = (1 - k) vdd in hold, which cuts its tunnelling current
+       by about 3.5 (note 26).
+     - strobe_kick, at every corner.
 
 4 Review of the first circuit
 =============================

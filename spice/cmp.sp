@@ -2,32 +2,79 @@
 * cmp.sp  -  Preamplifier, StrongARM latch and SR output
 * ============================================================================
 
-.subckt cmp inp inn lclk rst dout vdd vss
+.subckt cmp inp inn lclk rst bias_en boost dout vdd vss
 
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-* tail reference, one branch
-XMPB   pbias pbias vdd vdd sg13_lv_pmos w=2u  l=1u  ng=1        ; unit finger of the tail
-XRB    pbias vss   vss rhigh        w=0.5u l=26u  b=15          ; 1.4 Mohm, 0.58 uA at tt
+* tail reference, one branch, always on
+XMPB   pbias pbias vdd vdd sg13_lv_pmos w=1u  l=0.5u ng=1       ; unit finger of the tail
+XRB    pbias vss   vss rhigh        w=0.5u l=26u b=15          ; 1.4 Mohm, 0.57 uA at tt
+
+* ----------------------------------------------------------------------------
+* Tail switches
+* ----------------------------------------------------------------------------
+* The switches sit between vdd and the tail sources, so pbias and the tail
+* wells stay put while the tail is off, and the weakly inverted tail takes
+* little gate charge at turn-on. A switch on the tail gate would instead
+* recharge the whole tail gate from the 0.57 uA reference at every turn-on.
+* enb = not bias_en
+XMVP   enb    bias_en vdd vdd sg13_lv_pmos w=0.3u l=0.5u  ng=1
+XMVN   enb    bias_en vss vss sg13_lv_nmos w=0.3u l=1u    ng=1
+
+* boostb = nand(bias_en, boost), boost_on = not boostb
+XMGP1  boostb bias_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMGP2  boostb boost   vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMGN1  boostb bias_en bx  vss sg13_lv_nmos w=0.3u l=1u    ng=1
+XMGN2  bx     boost   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMHP   boost_on boostb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMHN   boost_on boostb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* switches
+* Their gates fall through long pull-downs (XMVN, XMGN1), so that the tail
+* current ramps up over a few ns rather than in one step.
+XMSW   ts     enb     vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5   ; about 2 mV drop at ss
+XMSB   tsb    boostb  vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12  ; about 2 mV drop at ss
 
 * ----------------------------------------------------------------------------
 * Preamplifier
 * ----------------------------------------------------------------------------
-* tail
-XMPT   cs    pbias vdd vdd sg13_lv_pmos w=36u l=1u  ng=18       ; 18 units, 10.5 uA at tt
+* tail, 18 units, and 49 more with boost
+* The units are 1 um by 0.5 um. Units of 2 um by 1 um gave pbias so much gate
+* that the kick of each vdac step through the tails' Cgd had not settled at
+* the strobe.
+XMPT   cs    pbias ts  vdd sg13_lv_pmos w=18u l=0.5u ng=18      ; 10 uA at tt
+XMPTB  cs    pbias tsb vdd sg13_lv_pmos w=49u l=0.5u ng=49      ; 26 uA at tt
 
 * input pair, n-well on the common source
-XMP1   outn  inp   cs  cs  sg13_lv_pmos w=4u  l=0.3u ng=2       ; width held by its Cgd on vdac, L by the tail headroom
-XMP2   outp  inn   cs  cs  sg13_lv_pmos w=4u  l=0.3u ng=2
+* The area sets the flicker noise and the width the tail headroom at 0.5 V
+* input with boost at ss. The pair is no wider, because each device puts
+* 8.8 fF of Cgd on vdac and its gate-to-well charge kicks vhold at every vdac
+* step.
+XMP1   outn  inp   cs  cs  sg13_lv_pmos w=24u l=0.3u ng=12
+XMP2   outp  inn   cs  cs  sg13_lv_pmos w=24u l=0.3u ng=12
 
 * diode loads
 XMD1   outn  outn  vss vss sg13_lv_nmos w=36u l=1.5u ng=12      ; weak inversion, gates are the output load
 XMD2   outp  outp  vss vss sg13_lv_nmos w=36u l=1.5u ng=12
 
 * current sinks gated by the opposite output
-XMX1   outn  outp  vss vss sg13_lv_nmos w=32.4u l=1.5u ng=12    ; 0.9 of the diode, gain about 4.5
+XMX1   outn  outp  vss vss sg13_lv_nmos w=32.4u l=1.5u ng=12    ; 0.9 of the diode
 XMX2   outp  outn  vss vss sg13_lv_nmos w=32.4u l=1.5u ng=12
+
+* boost load
+* The boost current runs through the same loads, so the gain stays and the
+* pole moves out. These capacitors bring it back, which lowers the white
+* noise. The outputs sit below 0.3 V, too low for extra current sinks that
+* would raise the gain instead. The capacitors are grounded while they are
+* off, because floating plates left the operating point to the transient
+* fallback.
+XMC1   outn  boost_on cbn vss sg13_lv_nmos w=2u  l=0.13u ng=2
+XMC2   outp  boost_on cbp vss sg13_lv_nmos w=2u  l=0.13u ng=2
+XMK1   cbn   boostb   vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMK2   cbp   boostb   vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XCB1   cbn   vss   cap_cmim w=16u l=16u                         ; 390 fF
+XCB2   cbp   vss   cap_cmim w=16u l=16u
 
 * ----------------------------------------------------------------------------
 * Output equalizer
@@ -68,8 +115,8 @@ XMLI2  dn    outp  lt  vdd sg13_lv_pmos w=8u   l=0.13u ng=8
 * A current-limited tail gave the same noise with less capacitance, but its
 * slow regeneration stopped the simulator with a collapsed time step in about
 * one run of five.
-XCDP   dp    vss   cap_cmim w=11u l=11u                         ; 185 fF
-XCDN   dn    vss   cap_cmim w=11u l=11u
+XCDP   dp    vss   cap_cmim w=18u l=18u                         ; 490 fF
+XCDN   dn    vss   cap_cmim w=18u l=18u
 
 * cross-coupled pairs
 XMLP1  latp  latn  dp  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
@@ -115,5 +162,14 @@ XMBN2  qbx   q     vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 * output buffer
 XMOP   dout  qb    vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 XMON   dout  qb    vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+Cwire_outp  outp  vss 1.5f     $ estimate, 20 um Metal2 to the latch and the boost load
+Cwire_outn  outn  vss 1.5f     $ estimate, 20 um Metal2 to the latch and the boost load
+Cwire_dp    dp    vss 1.1f     $ estimate, 15 um Metal2
+Cwire_dn    dn    vss 1.1f     $ estimate, 15 um Metal2
+Cwire_lclk  lclk  vss 0.9f     $ estimate, 10 um Metal1
 
 .ends cmp

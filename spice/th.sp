@@ -1,5 +1,5 @@
 * ============================================================================
-* th.sp  -  Track-and-hold with balance switch and low-leak gate
+* th.sp  -  CMOS track-and-hold with balance switch and low-leak gates
 * ============================================================================
 
 .subckt th vin vhold vdac track clk vdd vss
@@ -42,15 +42,15 @@ XMkeep   vss    vss   vneg vss sg13_lv_pmos w=0.15u l=0.13u ng=1 $ bounds vneg f
 * The NMOS devices whose sources switch to vneg sit in one isolated p-well tied
 * to vneg, with its n-isolation at vdd. Their n+ junctions then face vneg, not
 * the substrate, and the well junction is reversed by vdd - vneg.
-Xiso     vneg   vdd   vss  isolbox w=8u l=6u                    $ six small devices and a well tie
+Xiso     vneg   vdd   vss  isolbox w=8u l=7u                    $ seven small devices and a well tie
 
 * ----------------------------------------------------------------------------
 * Dummy gate rail vgh = (1 - k) vdd
 * ----------------------------------------------------------------------------
 * The dummy is on through the whole conversion, and with vdd on its gate its
 * tunnelling current charged vhold by 0.5 LSB at ff, 85 C. Its gate is driven
-* to vgh in hold, which cuts that current by 3.5, and the 0.07 fC it no longer
-* takes brings the pedestal close to zero.
+* to vgh in hold, which cuts that current by 3.5. The dummy then takes less
+* charge than the switch gives up, -0.3 LSB at 0.05 V in at ff, 85 C.
 XCq      q      kick  cap_cmim w=3.5u l=3.5u
 XCqd     q      vdd   cap_cmim w=7.5u l=7.5u
 XMrst2   vdd    y     q   vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1
@@ -80,12 +80,32 @@ XMgd_p   gd     g     vgh vdd  sg13_lv_pmos w=0.3u l=0.26u ng=1
 XMgd_n   gd     g     vneg vneg sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
-* Track switch, dummy and hold capacitor
+* PMOS gate gp, then the PMOS dummy gate gpd after it
 * ----------------------------------------------------------------------------
-* The switch itself sets the input time constant. At ss, 0 C and 0.5 V in it
-* is about 130 kohm against the 10 kohm source, tau about 185 ns.
-XMsw_n   vhold  g     vin   vss sg13_lv_nmos w=0.3u  l=0.13u ng=2 $ two 0.15 um fingers, vhold on the shared drain
-XMdum_n  vhold  gd    vhold vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ one finger of the switch
+* gp swings from vneg, which adds 0.2 V of drive at the top of the range, to
+* vdd. gpd goes to vss in hold, not to vneg: vneg recovers by about 0.1 V over
+* 3 us after each hold edge, and the PMOS dummy's gate followed it and took
+* 0.4 LSB from vhold.
+XMgp_p   gp     g     vdd vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1  $ sharp turn-off edge
+XMgp_n   gp     g     vneg vneg sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMgpd_p  gpd    gp    vdd vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMgpd_n  gpd    gp    vss vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* ----------------------------------------------------------------------------
+* Transmission gate, dummies and hold capacitor
+* ----------------------------------------------------------------------------
+* At ss, 0 C the gate measures 0.7 kohm at 0 V in, 2.4 kohm at 0.3 V and
+* 5.6 kohm at 0.5 V, where the NMOS alone is 28 kohm. The NMOS uses 0.15 um
+* fingers of L = 0.15 um, which conduct more per um than wide ones. A longer
+* NMOS dummy tunnels far more gate current into vhold (20 pA a finger at
+* L = 0.2 um against 5 pA, ff, 85 C, 0.05 V held), so L stays at 0.15 um.
+* The PMOS n-well is at vdd. Its hold-side junctions add about 20 pA per um of
+* switch width at ff, 85 C, with the dummy, and the sizes balance that against
+* the NMOS leakage toward vin, which is largest at ff, 1.08 V.
+XMsw_n   vhold  g     vin   vss sg13_lv_nmos w=0.9u  l=0.15u ng=6  $ vhold on the inner drains
+XMdum_n  vhold  gd    vhold vss sg13_lv_nmos w=0.45u l=0.15u ng=3
+XMsw_p   vhold  gp    vin   vdd sg13_lv_pmos w=2.5u  l=0.2u  ng=2  $ vhold on the shared drain
+XMdum_p  vhold  gpd   vhold vdd sg13_lv_pmos w=1.25u l=0.2u  ng=1
 XChold   vhold  vss   cap_cmim w=32u l=32u                       $ 1.5 pF, kT/C 52 uV
 
 * ----------------------------------------------------------------------------
@@ -100,7 +120,19 @@ XMbn_n   bn     bp    vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMbal_n  vin    bn    vdac vss sg13_lv_nmos w=2u l=0.13u ng=1    $ settles the 5 pF array inside 23 clocks
 XMbal_p  vin    bp    vdac vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* estimated wire load
-Cwire_vhold vhold vss 10f                                        $ estimate, hold node route
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+Cwire_vhold vhold vss 10f                                        $ estimate, 135 um Metal2
+Cwire_g     g     vss 2.6f                                       $ estimate, 30 um Metal1
+Cwire_gd    gd    vss 1.3f                                       $ estimate, 15 um Metal1
+Cwire_gp    gp    vss 1.7f                                       $ estimate, 20 um Metal1
+Cwire_gpd   gpd   vss 1.3f                                       $ estimate, 15 um Metal1
+Cwire_vneg  vneg  vss 4.4f                                       $ estimate, 60 um Metal2
+Cwire_vgh   vgh   vss 2.9f                                       $ estimate, 40 um Metal2
+Cwire_pump  pump  vss 1.5f                                       $ estimate, 20 um Metal2
+Cwire_q     q     vss 1.5f                                       $ estimate, 20 um Metal2
+Cwire_px    px    vss 0.9f                                       $ estimate, 10 um Metal1
+Cwire_py    py    vss 0.9f                                       $ estimate, 10 um Metal1
 
 .ends th

@@ -25,13 +25,13 @@ The channel is built from five analog blocks and one logic block, connected as s
 logic output enters the analog blocks through a transistor gate.
 
 ```
- vin --10k--+--[th]--vhold-----------------------> inp [cmp] dout ----> +-------------+
-            |   | balance switch                       ^   ^ lclk ^ rst |             |--> data[9:0]
-            |   +-----------------+---vdac-----------> inn |            | spidra_ctrl |--> valid
-            |                     |                        |            |    (SV)     |<-- mode
- vref --> [dac_drv] --bp[4:0]--> [dac_core]                |            |             |<-- rst_n
-            ^ w[4:0]   ^ en       ^ rst s1 s2              |            +-------------+
-            |          +---------[nol]---------------------+                  ^ clk
+ vin --10k--+--[th]--vhold----------------------> inp [cmp] dout -----> +-------------+
+            |   | balance switch                      ^   ^ ^ lclk, rst |             |--> data[9:0]
+            |   +-----------------+---vdac----------> inn | +-bias_en --| spidra_ctrl |--> valid
+            |                     |                       |   boost     |    (SV)     |<-- mode
+ vref --> [dac_drv] --bp[4:0]--> [dac_core]               |             |             |<-- rst_n
+            ^ w[4:0]   ^ en       ^ rst s1 s2             |             +-------------+
+            |          +---------[nol]--------------------+                   ^ clk
             |                      ^ share clear cmp_en clk                   |
             +----------------------+--- from spidra_ctrl ---------------------+
 ```
@@ -58,6 +58,7 @@ The ports of the analog top `spidra` are listed in the following table.
 | vdd, vss | supply | 1.08 to 1.32 V |
 | clk | in | 4 MHz clock |
 | track, share, clear, cmp_en, w4..w0 | in | sequence from spidra_ctrl |
+| bias_en, boost | in | comparator tail on, and its raised current, from spidra_ctrl |
 | dout | out | comparator decision, high when the held input is above the DAC level |
 
 The ports of the control logic `spidra_ctrl` are listed in the following table.
@@ -69,6 +70,8 @@ The ports of the control logic `spidra_ctrl` are listed in the following table.
 | mode | in | 1 for 10-bit conversion, 0 for 5-bit, sampled at the start of each frame |
 | dout | in | comparator decision |
 | track, share, clear, cmp_en, w[4:0] | out | sequence to the analog top |
+| bias_en | out | comparator tail on, in the last track clock, the sample clock and every compared step |
+| boost | out | raised tail current, low in the 10-bit and 5-bit modes |
 | data[9:0] | out | result, a 5-bit code on data[9:5] with data[4:0] zero |
 | valid | out | high for one clock when data holds a new result |
 
@@ -78,13 +81,15 @@ A frame starts with tracking, and the mode sampled at its first clock sets its l
 is sampled when track falls, one clock before the first reset clock. Each step takes two clocks: a
 reset clock, in which vdac is grounded and the plates are at 0 V, and a share clock, in which the
 plates carry the word and Ct is connected. The comparator is strobed at the falling edge inside the
-share clock of each compared step, and its decision is read at the next rising edge. The frames are
-listed in the following table.
+share clock of each compared step, and its decision is read at the next rising edge. The
+comparator's tail is on only around the sample and each compared step (bias_en), so that its input
+pair is in the same state at the sampling edge and at every decision. The frames are listed in the
+following table.
 
-| Mode | Clocks | Track clocks | Steps | Compared steps | Rate |
-|---|---|---|---|---|---|
-| 10-bit (mode = 1) | 64 | 23 | 20 | 10 | 62.5 kS/s |
-| 5-bit (mode = 0) | 16 | 5 | 5 | 5 | 250 kS/s |
+| Mode | Clocks | Track clocks | Steps | Compared steps | Tail clocks | Rate |
+|---|---|---|---|---|---|---|
+| 10-bit (mode = 1) | 64 | 23 | 20 | 10 | 22 | 62.5 kS/s |
+| 5-bit (mode = 0) | 16 | 5 | 5 | 5 | 12 | 250 kS/s |
 
 The sequence obeys the rules listed in the following table, which the logic bench checks.
 
@@ -92,7 +97,8 @@ The sequence obeys the rules listed in the following table, which the logic benc
 |---|---|
 | w | changes at a falling clock edge while share is low, and returns to zero at the falling edge of the first track clock |
 | clear | changes at a falling clock edge inside the share clock. With clear high, Ct is reset with the array |
-| share, track, cmp_en, data, valid | change at rising clock edges |
+| share, track, cmp_en, bias_en, boost, data, valid | change at rising clock edges |
+| bias_en | high in the last track clock, the sample clock, and the reset and share clocks of every compared step, and low in reset |
 | share falls | S1 opens, then S2, then SRST closes, then en falls |
 | share rises | SRST opens, then en rises and S1 and S2 close |
 | valid | high for one clock, with data holding the result |
@@ -230,5 +236,6 @@ The items still open are listed below. signoff/pending holds the same.
   notes.
 - th, cmp, nol and dac_drv are not drawn. Their wiring loads are estimates, and the isolated
   p-well's area and tie in th are estimates too.
-- The logic takes more power than the analog blocks, mostly in 50 registers clocked every cycle.
-  The stock platform offers no clock gating cell.
+- The logic takes more power than the analog blocks, mostly in 51 registers clocked every cycle.
+  The cell library holds the clock-gating cells sg13g2_lgcp_1 and sg13g2_slgcp_1, which the stock
+  platform lists as dont-use, so the flow does not gate any register yet.

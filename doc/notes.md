@@ -350,3 +350,28 @@ which leaves the track switch gate at 0 V in hold. The model takes the hold drif
 runs, and at ff, 85 C, 1.08 V it read -384 V/s at 0.25 V in place of -9.2 V/s. Its nominal INL went
 to -6.4 LSB, its yield from 100 % to 0 and its SNDR to 48.9 dB (model bench at fast, 1.08 V, netlist
 copy edited by hand). The fault entry holds it to model_yield.
+
+## 36 Routes with no load
+
+cmp, nol and dac_drv carried no route capacitance, and the analog top only the clock's 100 fF.
+The estimates now come from a floorplan with th and cmp north of the 126 x 111 um core at the vdac
+exit, dac_drv west of it at the collector ends and nol at its south-east corner beside the switches.
+The capacitance per um was taken from Magic with the core's sign-off extraction commands on 100 um
+test lines (`make route-capacitance`): 0.088, 0.074 and 0.066 fF/um for lone Metal1, Metal2 and
+Metal3 lines, and 0.22 and 0.37 fF/um for the edge and middle lines of a Metal2 bus at 0.5 um
+pitch. The routes between blocks are in spice/routes.sp, which the analog top and every deck that
+places the blocks one by one instantiate, and each block's inner routes are in its own file.
+
+## 37 A stop condition that stays true
+
+The first demonstration deck set one `stop when time > T` for each frame end and resumed after
+each. All four lines printed the first frame's code, because a condition met once stays met, so
+every later resume stopped again at the next time point. Each stop is now deleted before the next
+one is set, as the 10-bit code bench already did before it changed its inputs.
+
+## 38 The floating node of the core's extraction
+
+The extracted core held a net with 0.62 fF to vss and a few aF to ct_bot, ct_sw, ct_top and s1,
+connected to nothing. Magic's node list gives it the layer of the poly resistor, inside the dummy
+resistor between ct_bot and ct_sw, so it is the resistor's body, which Magic extracts as a node of
+its own, and not a stray shape. Its coupling to ct_bot and ct_sw is 0.05 fF.
