@@ -55,7 +55,7 @@ save v(code) v(valid) i(vvdd) i(vvref) v(vdd_s) v(vref_s) v(vin_s) v(xadc.vhold)
 * run until frame 6's result has been read out in the first clock of frame 7
 let tpause = t1 + 6 * tframe + 300e-9
 stop when time > $&tpause
-tran 5n $&tstop
+tran 5n $&tstop uic
 
 * ideal centres, read while valid falls and data still holds
 meas tran raw_31  find v(code) when v(valid)=0.5 fall=2

@@ -38,7 +38,7 @@ Vin vin_s 0 pwl(0 {0.5*lsb5}
 + {t0+15*tframe+2.5u} {1.5*lsb5} {t0+15*tframe+2.501u} {30.5*lsb5})
 
 .save v(code) v(valid)
-.tran 5n {t0+17*tframe+500n}
+.tran 5n {t0+17*tframe+500n} uic
 
 * results, read while valid falls and data still holds
 .meas tran code1 find v(code) when v(valid)=0.5 fall=2

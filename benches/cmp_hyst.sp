@@ -13,12 +13,16 @@ cmp_hyst: preamplifier hysteresis with its outputs released, both tail settings
 * ----------------------------------------------------------------------------
 * rst low keeps the equalizer open, lclk low keeps the latch in reset
 Vsupply  vsupply 0 {vdd}
-Rsupply  vsupply vdd 10
+Rsupply0 vsupply vdd0 10
+Rsupply1 vsupply vdd1 10
 * The rail carries decoupling, as every supply of the die does. With device
 * capacitance alone behind the source resistor, a Newton iterate on the supply
 * node became NaN at a latch decision of the comparator bench, ngspice retried
 * every shorter step from that iterate, and the time step collapsed.
-Cdd      vdd 0 1p
+* Each comparator has its own rail, because the latched preamplifier of a
+* faulty load stalled the run on a shared one.
+Cdd0     vdd0 0 1p
+Cdd1     vdd1 0 1p
 Vclock   clock 0 0
 Rclock   clock lclk 200
 Vreset   reset 0 0
@@ -44,13 +48,13 @@ Rhold0   hold inp0 10k
 Chold0   inp0 0    1p
 Rdac0    dac  inn0 2k
 Cdac0    inn0 0    4.8p
-Xcmp0    inp0 inn0 lclk rst bias_en boost_low dout0 vdd 0 cmp
+Xcmp0    inp0 inn0 lclk rst bias_en boost_low dout0 vdd0 0 cmp
 
 Rhold1   hold inp1 10k
 Chold1   inp1 0    1p
 Rdac1    dac  inn1 2k
 Cdac1    inn1 0    4.8p
-Xcmp1    inp1 inn1 lclk rst bias_en boost_high dout1 vdd 0 cmp
+Xcmp1    inp1 inn1 lclk rst bias_en boost_high dout1 vdd1 0 cmp
 
 * ----------------------------------------------------------------------------
 * Trip points

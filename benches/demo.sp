@@ -43,7 +43,7 @@ let wrong_conversions = 0
 let frame = 1
 let tpause = t1 + tframe + 300e-9
 stop when time > $&tpause
-tran 5n $&tstop
+tran 5n $&tstop uic
 while frame le 4
   let result = v(code)[length(v(code)) - 1]
   let input = inputs[frame - 1]

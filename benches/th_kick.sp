@@ -26,7 +26,7 @@ Vin vin_s 0 pwl(0 0
 + {t1+1*tframe+10u} 0.25 {t1+1*tframe+10.001u} 0.5)
 
 .save v(xadc.vhold)
-.tran 5n {t1+3*tframe}
+.tran 5n {t1+3*tframe} uic
 
 * sample of 0 V, each strobe minus the held value in LSB
 .meas tran held_0v find v(xadc.vhold) at={f1+24*tck-10n}

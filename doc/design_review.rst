@@ -224,9 +224,12 @@ array was drawn. The faults found are listed in the following table.
      - serious
      - codes_10bit takes its inputs on the converter's own endpoint line, found in the same run,
        as the specification takes every error, and the raw error is printed beside it. The drawn
-       array keeps p and q - c within the plan's budget.
-     - codes_10bit and the own row codes_10bit_raw (``adc10``), carry_dnl on the extracted core
-       (``dac``, both configurations).
+       array does not keep the plan's budget of p <= 0.15 and q - c <= 0.006. The dac bench
+       gives p = 0.29 to 0.32 and q - c = 0.016 to 0.021 under the model's definitions with the
+       wider comparator pair and the route estimates (0.16 to 0.20 and 0.013 to 0.019 before the
+       pair was widened). p only moves the gain, and the code rows on the endpoint line are met.
+     - codes_10bit and the own row codes_10bit_raw (``adc10``, open), carry_dnl on the extracted
+       core (``dac``, both configurations), and the dac bench's p_model and q_minus_c_model.
    * - 21
      - The first circuit had no stability or start-up row, though the preamplifier's load is a
        positive-feedback loop and the hold-gate pump starts from a dead supply.
@@ -241,3 +244,74 @@ array was drawn. The faults found are listed in the following table.
      - The comment now gives the switch's own time constant, about 185 ns at ss.
      - ``th`` prints the error after a full-scale step tracked for 1.25 us, and adc5 at the slow
        corner.
+
+5 Review of the landed converter
+================================
+
+The converter as signed off, its benches and the plan of a 12-bit mode were read again. The
+findings that concern the 10-bit and 5-bit modes are listed in the following table. Numbers in
+brackets are the review's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23 (15)
+     - The model's block runs gave p = 0.158 to 0.186 and q - c = 0.014 to 0.018, over the plan's
+       budget, while row 20 said the drawn array kept it and the pending reason quoted the dac
+       bench's own p of 0.11 to 0.14, which counts 1C's bottom-plate coupling as unit capacitance.
+     - serious
+     - The dac bench prints p and q - c under the model's definitions (p_model, q_minus_c_model)
+       beside its own estimates, from the cleared step of code 16 and the group capacitances of a
+       second core, and row 20 and the pending reason of codes_10bit_raw state them.
+     - ``dac`` at every corner.
+   * - 24 (16)
+     - cmp, nol and dac_drv carried no route capacitance, and the top only the clock's.
+     - serious
+     - A floorplan around the core gives each route a length, and Magic on test lines with the
+       core's extraction set-up gives the capacitance per um (``make route-capacitance``). The
+       routes between blocks are in spice/routes.sp, the inner routes in each block's file.
+     - Every row, rerun with the estimates at every corner.
+   * - 25 (17)
+     - th was NMOS-only, against the specification's CMOS transmission gate with half-size
+       dummies, and its resistance varied tenfold over the range at ss, 1.08 V, 0 C.
+     - serious
+     - The PMOS half and its half-size dummy are back, the PMOS gate swinging from vneg to vdd.
+       A full-scale 29.3 kHz sine from 10 kohm is held with at most 0.36 LSB of error at slow
+       once gain, offset and delay are fitted out (4.2 LSB with the NMOS alone). The PMOS
+       junctions add hold drift at fast (note 39).
+     - Own row sampling_error (``th_sine``, slow), hold_droop, rail_stress, rail_junctions and
+       strobe_kick (open at typ and fast, see signoff/pending).
+   * - 26 (18)
+     - adc5 converted codes 0 to 7 and 24 to 31 only.
+     - serious
+     - Sixteen code centres from 0 to 31, with 7, 8, 15, 16, 23 and 24 among them, still
+       alternating low and high.
+     - codes_5bit at every corner.
+   * - 27 (19)
+     - Review row 16 called strobe_kick open, the core's extraction held a floating node, the
+       dead-supply decks reached their operating point only through the transient fallback,
+       the datasheet said the platform had no clock-gating cell, and the README did not open with
+       the block diagram and results.
+     - minor
+     - Row 16 is corrected. The floating node is the body of the dummy resistor, which Magic
+       extracts as a node of its own (note 38). adc_modes and adc_startup start from the dead
+       circuit's state with uic (note 41). The datasheet names sg13g2_lgcp_1 and sg13g2_slgcp_1,
+       which the platform lists as dont-use. The README opens as a datasheet's first page.
+     - The documents, and ``adc_modes`` and ``adc_startup`` at every corner with no fallback.
+   * - 28 (21)
+     - The 12-bit noise target could not be reached by current alone, because flicker is set by
+       the pair's area and the latch term by a gain ratio.
+     - serious
+     - The pair is six times its former area (24 um x 0.3 um), the latch integrates onto 490 fF,
+       the tail is gated by bias_en around the sample and each compared step, and boost raises it
+       3.7 times with 390 fF switched onto each preamplifier output. The 10-bit power fell from
+       15.2 to 7.2 uW at typ.
+     - noise and own rows noise_boost and power_gated, cmp_noise printing the flicker, white and
+       latch terms in both settings, decisions and preamp_stability in both settings, and the
+       logic bench for bias_en and boost.

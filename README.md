@@ -1,25 +1,28 @@
 # Spidra
 
-Spidra is a compact 10-bit SAR ADC channel for neural-recording sensor arrays on IHP SG13G2.
-Hundreds of channels share one die, so the converter is small and keeps its linearity at the
-bottom of a 1.08 to 1.32 V supply. Its DAC is the multi-step binary-weighted capacitive DAC of
-"Multi-step Binary-weighted Capacitive Digital-to-Analog Converter Architecture" (Section II):
-a 5-bit array of 31 cap_cmim units and a terminating unit Ct resolves ten bits in two
-charge-sharing steps, so 32 units do the work of 1024. A mode input selects 10-bit conversion at
-62.5 kS/s or single-step 5-bit conversion at 250 kS/s from a 4 MHz clock. The input range is 0 to
-0.5 V against a 0.5 V reference.
+Spidra is a 10-bit SAR ADC channel for neural-recording sensor arrays on IHP SG13G2, small and
+frugal enough for hundreds of channels on one die. It converts 0 to 0.5 V against a 0.5 V
+reference from a 1.08 to 1.32 V supply, at 62.5 kS/s in 10-bit mode or 250 kS/s in 5-bit mode from
+a 4 MHz clock. Its DAC is the multi-step binary-weighted capacitive DAC of "Multi-step
+Binary-weighted Capacitive Digital-to-Analog Converter Architecture" (Section II): 31 cap_cmim
+units and a terminating unit Ct resolve ten bits in two charge-sharing steps.
 
-The analog blocks are hand-written SPICE on sg13_lv devices and kit passives, and dac_core, the
-capacitor array with its switches, is drawn by a klayout.db script and simulated extracted in every
-bench that holds it. The control logic is synthesisable SystemVerilog, co-simulated with the
-circuit in ngspice through d_cosim and Icarus, and taken through the kit's stock OpenROAD flow. A
-Python model, fed at every corner by block runs on the sign-off's own netlist, carries the records
-too long for transistors: 1000 mismatch draws over all 1024 codes and a coherent sine record.
+```
+ vin --10k--+--[th]--vhold----------------------> inp [cmp] dout -----> +-------------+
+            |   | balance switch                      ^   ^ ^ lclk, rst |             |--> data[9:0]
+            |   +-----------------+---vdac----------> inn | +-bias_en --| spidra_ctrl |--> valid
+            |                     |                       |   boost     |    (SV)     |<-- mode
+ vref --> [dac_drv] --bp[4:0]--> [dac_core]               |             |             |<-- rst_n
+            ^ w[4:0]   ^ en       ^ rst s1 s2             |             +-------------+
+            |          +---------[nol]--------------------+                   ^ clk
+            |                      ^ share clear cmp_en clk                   |
+            +----------------------+--- from spidra_ctrl ---------------------+
+```
 
-The datasheet, doc/datasheet.md, gives the blocks, ports, timing, electrical characteristics over
-the corners, the model, the curves, the layout and the open items. The design review is in
-doc/design_review.rst and every design failure met on the way, with its cause and fix, in
-doc/notes.md.
+The main results are listed in the following table, over the typ, slow and fast corners. They come
+from RESULTS_RUN. The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the rest.
+
+RESULTS_TABLE
 
 ## 1 Status
 

@@ -40,10 +40,10 @@ The blocks are listed in the following table.
 
 | Block | Contents |
 |---|---|
-| th | NMOS track switch with a half-size dummy, 1.5 pF hold capacitor, balance switch from vin to vdac, hold-gate pump to -0.18 vdd in an isolated p-well |
+| th | CMOS transmission gate with half-size dummies, 1.5 pF hold capacitor, balance switch from vin to vdac, hold-gate pump to -0.18 vdd in an isolated p-well |
 | dac_drv | one NAND2 and plate driver a group, binary-scaled, between vref and vss |
 | dac_core | 31 units and Ct, S1, S2, SRST and the dummy resistor of the terminating branch, drawn in common-centroid form with a dummy ring |
-| cmp | rhigh-biased PMOS-input preamplifier with diode loads and cross-coupled sinks, output equalizer, StrongARM latch, SR latch |
+| cmp | rhigh-biased PMOS-input preamplifier with diode loads and cross-coupled sinks, its tail gated by bias_en and raised by boost, output equalizer, StrongARM latch, SR latch |
 | nol | NAND-based non-overlap generator of rst (phase 1), s2 (phase 2), s1 (phase 2a), en and the latch clock |
 | spidra_ctrl | frame counter, SAR register and step sequencer in SystemVerilog |
 
@@ -217,7 +217,7 @@ libraries. Its power, 17.11 uW at typ, is taken from a zero-delay simulation of 
 netlist through 32 10-bit conversions. The logic bench checks every result and sequence rule of
 section 4 in 1504 checks over 140 results, and the reset test finds no unknown output after reset.
 
-## 9 Layout
+## 9 Layout and wire loads
 
 dac_core is drawn by layout/dac_core.py from the kit's PCells: the 31 units and Ct in
 common-centroid order inside a ring of dummy units, with S1, S2, SRST and the dummy resistor beside
@@ -225,6 +225,22 @@ Ct. It measures 126.4 x 111.0 um (14024 um2), passes the kit's DRC and matches i
 (36 devices, 10 ports), and its extraction gives 359.7 fF of wiring.
 
 ![dac_core layout](dac_core.png)
+
+The other blocks are not drawn yet and carry estimated wire loads. The floorplan places th and cmp
+north of the core at the vdac exit, dac_drv west of it at the ends of the bottom-plate collectors,
+and nol at its south-east corner beside S1, S2 and SRST. Each route's length comes from that
+floorplan, and its capacitance from Magic on 100 um test lines with the core's extraction set-up
+(`make route-capacitance`), as listed in the following table. The routes between blocks are in
+spice/routes.sp and the inner routes in each block's file. Each estimate is replaced by the
+extraction once its block is drawn.
+
+| Line | fF/um |
+|---|---|
+| lone Metal1 | 0.088 |
+| lone Metal2 | 0.074 |
+| lone Metal3 | 0.066 |
+| Metal2 bus at 0.5 um pitch, edge line | 0.22 |
+| Metal2 bus at 0.5 um pitch, middle line | 0.37 |
 
 ## 10 Open items
 

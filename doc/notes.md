@@ -375,3 +375,69 @@ The extracted core held a net with 0.62 fF to vss and a few aF to ct_bot, ct_sw,
 connected to nothing. Magic's node list gives it the layer of the poly resistor, inside the dummy
 resistor between ct_bot and ct_sw, so it is the resistor's body, which Magic extracts as a node of
 its own, and not a stray shape. Its coupling to ct_bot and ct_sw is 0.05 fF.
+
+## 39 The transmission gate's own leakage
+
+The PMOS half of the track switch came back with its half-size dummy, its gate swinging from vneg
+to vdd and its n-well at vdd. At ss, 1.08 V, 0 C the gate measures 0.7 kohm at 0 V in and 5.6 kohm
+at 0.5 V, where the NMOS alone was 28 kohm, and th_sine's error fell from 4.2 to 0.36 LSB. Three
+sizes were tried before it. A longer NMOS (L = 0.2 and 0.26 um) made its half-size dummy tunnel 94
+to 153 pA into vhold at ff, 85 C, so the NMOS keeps 0.15 um fingers at L = 0.15 um. Eight NMOS
+fingers with a 2 um PMOS let the drift at 0.25 V reach 0.58 LSB at ff, 1.08 V, where vneg is only
+-0.17 V, and six fingers with a 2.5 um PMOS bring it to 0.27. The PMOS dummy's gate first went to
+vneg, which recovers by about 0.1 V over 3 us after each hold edge, and the dummy took 0.4 LSB from
+vhold, so its gate now swings to vss.
+
+The p+ junctions of the PMOS and its dummy face an n-well at vdd, and at ff, 85 C they charge vhold
+by about 20 pA per um of width. With 0 V sampled the th bench reads 1.18 LSB of drift over 10 us
+(0.31 LSB with the PMOS half taken out, `signoff sim signoff/spidra.toml th --corner fast --at
+vsample=0` on copies). The n-well on vgh in place of vdd gave 1.09 LSB. An NMOS in the isolated
+well with its junctions on vhold and its gate at vneg cancelled the drift at ff (0.19 LSB at 4 um)
+but tunnelled 0.37 to 0.51 LSB out of vhold at typ and slow and raised the pedestal by about
+0.8 LSB, so it was not kept. The drift stays, and strobe_kick at fast is open.
+
+## 40 A wider input pair and the hold node
+
+Finding 21's flicker target needs about four times the pair's gate area. Extra mirror sinks for
+boost put the sinks in triode at fast, where the outputs sit at 0.13 V, and boost lowered the gain
+from 5.3 to 4.2, so boost switches 390 fF onto each output instead and lowers the white noise by
+keeping the bandwidth. A 16 um pair left the boost tail 3.6 mV into triode at slow, and 24 um gives
++13.5 mV. Tail units of 2 x 1 um let each vdac step kick pbias through their Cgd, the tail current
+was 7 % low at the strobe and cmp_decide lost six decisions at 0.5 V, so the units are now
+1 x 0.5 um. 600 fF of boost load made the boosted preamplifier too slow for three decisions, and
+390 fF does not. Floating boost plates sent the operating point to the transient fallback, so they
+are grounded while boost is off.
+
+The wider pair costs the hold node. While the residual is large, the pair's common source follows
+vdac, and the gate capacitance of the vhold device pulls vhold with it, -9 LSB at the first strobe
+with 0.5 V held at typ. The charge returns over the following decisions but not fully by the last,
+and th_kick reads 0.36 LSB there against 0.25. With the old 4 um pair and the same gated tail it
+read 0.076. Each pair device also puts 8.8 fF of Cgd on vdac, and the raw code error at 511 and
+512 went from 2 to 4 LSB at typ, while codes_10bit on the endpoint line is still 0.
+
+## 41 Operating point of the dead-supply decks
+
+adc_modes and adc_startup reached their operating point only through ngspice's transient fallback,
+because with the supplies at 0 V the hold-gate rail and Ct sit behind capacitors and junctions
+only. Every node of a dead circuit is at 0 V, so both decks now start their transient from that
+state with uic. adc_startup at typ then converted its first results correctly with no fallback.
+
+## 42 Collapsed steps at the isolated well's diode
+
+With the new track switch and comparator, whole-converter runs stopped with a time step of
+6.25e-21 s and "trouble with" the diode between th's isolated p-well and its n-isolation: adc10 at
+typ at 62.1 us, adc10 at fast at 63.6 us and adc_modes at fast at 62.9 us (`make test` on a clean
+clone of 04a1890, and single-bench runs). The same adc10 at fast went through once it started with
+uic, and a 0.01 fF change elsewhere also let the typ run through, so the stop depends on the step
+history as in note 30. adc_modes at fast stopped again with uic, and again with every input edge
+slowed from 1 ns to 20 ns (at 60.0 us). With 1 Tohm from every node to ground (rshunt) it ran
+through. That resistance takes 0.5 pA from the hold node at 0.5 V, 0.007 LSB over a conversion,
+against 20 to 60 pA of junction leakage at fast, so the sign-off options now carry it.
+
+## 43 A planted fault that stalled its bench
+
+With the preamplifier's loads exchanged, its outputs snap to one side during cmp_hyst's ramp, and
+two of the 60 mismatch runs stopped with "trouble with node vdd" at the snap. The fault check then
+saw an error, not a failure, and did not count the fault as caught. The two comparators of the
+bench, boost low and high, had shared one rail. Each now has its own 10 ohm and 1 pF, and all 30
+faulty runs at slow then finished, with hysteresis of 2.6 to 9.1 LSB.
