@@ -7,8 +7,8 @@
 * ----------------------------------------------------------------------------
 * Pump clocks
 * ----------------------------------------------------------------------------
-XMkick_p kick   clk   vdd vdd sg13_lv_pmos w=0.3u  l=1u    ng=1   $ slow kick edge, a sharp one stalled the simulator
-XMkick_n kick   clk   vss vss sg13_lv_nmos w=0.15u l=1u    ng=1
+XMkick_p kick   clk   vdd vdd sg13_lv_pmos w=0.3u  l=2u    ng=1   $ slow kick edge, a sharp one stalled the simulator
+XMkick_n kick   clk   vss vss sg13_lv_nmos w=0.15u l=2u    ng=1
 XMclkb_p clkb   clk   vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
 XMclkb_n clkb   clk   vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMx_p    x      clk   vdd vdd sg13_lv_pmos w=0.3u  l=0.26u ng=1   $ rises ahead of kick, falls slowly

@@ -26,25 +26,28 @@ RESULTS_TABLE
 
 ## 1 Status
 
-Every figure of the datasheet comes from one run of `make test` on a clean clone of commit
-8965b28, and the power by block from `make power` on the same clone. Later commits change only
-documents, the list of open items and the axis of one curve. On that run
-`signoff run signoff/dac_core.toml` ends in SIGNOFF PASS, and `signoff run signoff/spidra.toml`
-ends in SIGNOFF OPEN. The whole run took 22 minutes on 8 cores. The one failing row is codes_10bit_raw, a row of
-the project's own: the code error at codes 511 and 512 against ideal centres is 2 to 3 LSB, the
-drawn array's gain error, which three recorded draws of the top-plate wiring did not bring to
-1 LSB. The specification takes code errors after endpoint offset and gain removal, and that row
-(codes_10bit) is met with an error of 0. Every row of the specification has its bench and is met,
-the stretch rows too. signoff/pending lists what is open.
+The analog blocks are hand-written SPICE on sg13_lv devices and kit passives. dac_core, the
+capacitor array with its switches, is drawn by a klayout.db script and simulated extracted in every
+bench that holds it, and the blocks not yet drawn carry estimated wire loads. The control logic is
+synthesisable SystemVerilog, co-simulated with the circuit in ngspice through d_cosim and Icarus,
+and taken through the kit's stock OpenROAD flow. A Python model, fed at every corner by block runs
+on the sign-off's own netlist, carries the records too long for transistors: 1000 mismatch draws
+over all 1024 codes and a coherent sine record.
 
-The four planted faults are each caught in the same run, as listed in the following table.
+STATUS_RUN
+
+The five planted faults are each caught in the same run, as listed in the following table.
 
 | Fault (a patch on a copy) | Caught by |
 |---|---|
 | preamplifier diode and sink widths exchanged | preamp_stability |
 | hold-gate driver NMOS with its source on vss in place of vneg | model_yield (the model's hold drift from th) |
 | w loaded on the rising clock edge | logic_bench |
+| comparator tail gated off at the sampling edge | logic_bench |
 | a substrate tie left out of dac_core | the kit's LU.b rule (signoff/dac_core.toml) |
+
+The design review is in doc/design_review.rst, and every design failure met on the way, with its
+cause and fix, in doc/notes.md.
 
 ## 2 Set-up
 
@@ -59,19 +62,20 @@ ends in `SIGNOFF OPEN` has every miss listed in `signoff/pending`.
 The commands are listed below.
 
     make layout      # draws build/layout/dac_core.gds
-    make demo        # a 10-bit conversion run at the typical corner
+    make demo        # four 10-bit conversions of the whole converter at typ, a few minutes
     make logic-test  # the logic bench and reset test, as the sign-off runs them
     make crossings   # block benches at the corner crossings, writes doc/crossings.md
     make power       # analog power by block at the typical corner
     make plots       # renews the datasheet's curves from the last sign-off and power runs
     make picture     # renews doc/dac_core.png from the drawn GDS
+    make route-capacitance  # capacitance per um of test lines, the basis of the wire loads
 
 The tests, as CI runs them:
 
     make test
 
-This runs the known-answer tests of the model's measurement code and of the endpoint-line
-measurement, the tests of layout/kit_rules.py on its clean and violating cases and then the script
+This runs the known-answer tests of the model's measurement code, of the endpoint-line
+measurement and of the sine fit of th_sine, the tests of layout/kit_rules.py on its clean and violating cases and then the script
 on the drawn core, prints signoff/pending, and ends with `signoff run` on the drawn core and on
 the whole converter at all corners with mismatch, which also runs the model, the logic bench and
 the OpenROAD flow and plants every fault. Its last line is the converter's verdict.
@@ -80,12 +84,12 @@ the OpenROAD flow and plants every fault. Its last line is the converter's verdi
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block: th, nol, dac_drv, dac_core, cmp, and the top spidra |
+| spice/ | one subcircuit a block: th, nol, dac_drv, dac_core, cmp, the top spidra, and routes (estimated loads between blocks) |
 | rtl/ | control logic |
 | model/ | the model, its sign-off bench and level deck, and the script of the datasheet's curves |
 | flow/ | the stock OpenROAD flow of the control logic: configuration, SDC and the bench script |
-| layout/ | dac_core.py (the drawn core), kit_rules.py (LU.b and wide-metal spacing), plot_dac_core.py (the picture) |
-| benches/ | ngspice decks, the d_cosim wrapper and its bridges, the logic bench, crossings.toml and the generator of doc/crossings.md, and datasheet.toml for the power run |
+| layout/ | dac_core.py (the drawn core), kit_rules.py (LU.b and wide-metal spacing), plot_dac_core.py (the picture), route_capacitance.py (capacitance per um of test lines) |
+| benches/ | ngspice decks, the d_cosim wrapper and its bridges, the logic bench, crossings.toml and the generator of doc/crossings.md, datasheet.toml for the power run, and demo.toml with demo.sh for `make demo` |
 | signoff/ | sign-off configurations of the converter and the drawn core, the locked limits and the list of open items |
-| tests/ | model (model measurement code), endpoints (endpoint-line measurement), kit_rules, cases (test inputs), faults (planted faults, each a patch that the sign-off applies to a copy) |
+| tests/ | model (model measurement code), endpoints (endpoint-line measurement), sine_fit (sine fit of held samples), kit_rules, cases (test inputs), faults (planted faults, each a patch that the sign-off applies to a copy) |
 | doc/ | datasheet and its curves, design review, design notes, the crossings table and the layout picture |

@@ -112,43 +112,57 @@ mode). An input below 0 V or above Vref converts to zero or full scale.
 
 The sign-off runs every bench at three corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
 passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Every figure in this section comes from one
-run of `make test` on a clean clone of commit 8965b28, except the power by block, which comes from
-`make power` on the same commit. The source column says whether a figure comes from the model, the
-schematic or the extracted layout. Benches that hold the array simulate dac_core as extracted from
-its layout (capacitance only), while th, cmp, nol and dac_drv are schematics with estimated wire
-loads. The minimum and maximum are over the three corners. The characteristics are listed in the
-following table.
+run of `make test` on a clean clone of commit RUN_COMMIT, except the power by block, which comes
+from `make power` on the same clone. The source column says whether a figure comes from the model,
+the schematic or the extracted layout. Benches that hold the array simulate dac_core as extracted
+from its layout (capacitance only), while th, cmp, nol and dac_drv are schematics with estimated
+wire loads (section 9). The minimum and maximum are over the three corners. The characteristics
+are listed in the following table.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source, bench |
 |---|---|---|---|---|---|---|
 | Resolution | | 10 or 5 | | bits | | |
 | Conversion rate, 10-bit and 5-bit | | 62.5 and 250 | | kS/s | | |
 | Input range | 0 | | 0.5 | V | | |
-| DNL at 31-32 and 511-512, worst | 0.017 | 0.065 | 0.260 | LSB | <= 0.6 | extracted core, dac |
-| The same, 30 mismatch samples at slow | 0.037 | | 0.396 | LSB | <= 1 | extracted core, dac |
-| The same at 1.0 V, typ (stretch) | | 0.045 | | LSB | <= 1 | extracted core, dac |
-| Code error at 31, 32, 511, 512 after endpoint removal | | 0 | 0 | LSB | <= 1 | extracted core, adc10 |
-| Code error at the same codes against ideal centres | 2 | 2 | 3 | LSB | <= 1 (own row, missed) | extracted core, adc10 |
-| Gain error at code 512, before endpoint removal | -2.25 | -1.96 | -1.78 | LSB | | extracted core, dac |
+| DNL at 31-32 and 511-512, worst | 0.139 | 0.199 | 0.391 | LSB | <= 0.6 | extracted core, dac |
+| The same, 30 mismatch samples at slow | MM_MIN | | MM_MAX | LSB | <= 1 | extracted core, dac |
+| The same at 1.0 V, typ (stretch) | | V10_TYP | | LSB | <= 1 | extracted core, dac |
+| Code error at 31, 32, 511, 512 after endpoint removal | CE_MIN | CE_TYP | CE_MAX | LSB | <= 1 | extracted core, adc10 |
+| Code error at the same codes against ideal centres | RAW_MIN | RAW_TYP | RAW_MAX | LSB | <= 1 (own row, missed) | extracted core, adc10 |
+| Gain error at code 512, before endpoint removal | -3.94 | -3.35 | -2.97 | LSB | | extracted core, dac |
+| p, the model's definition | 0.289 | 0.321 | 0.321 | units | | extracted core, dac |
+| q - c, the model's definition | 0.0156 | 0.0212 | 0.0212 | units | | extracted core, dac |
 | Wrong 5-bit conversions of 16 at 250 kS/s | | 0 | 0 | | 0 | extracted core, adc5 |
 | Wrong conversions, both modes, mode changes, over-range, reset | | 0 | 0 | | 0 | extracted core, adc_modes |
 | Wrong first results from a dead supply | | 0 | 0 | | 0 | extracted core, adc_startup |
-| Comparator input-referred noise | 0.148 | 0.158 | 0.185 | mV rms | <= 0.2 | schematic, cmp_noise |
-| Preamplifier hysteresis, 30 samples at slow and fast | 0.006 | | 0.011 | LSB | <= 0.25 | schematic, cmp_hyst |
-| Hold droop over a 10-bit conversion | 0.0014 | 0.0031 | 0.087 | LSB | <= 0.5 (own row) | schematic, th |
-| Hold node movement at the last decision | 0.032 | 0.039 | 0.220 | LSB | <= 0.25 (own row) | schematic, th_kick |
-| Largest vdd - vneg on the hold-gate rail | 1.275 | 1.417 | 1.543 | V | <= 1.6 (own row) | schematic, th |
-| Analog power, 10-bit mode, from vdd and vref | 8.49 | 15.13 | 30.38 | uW | <= 20 at typ | extracted core, adc10 |
-| Logic power at 4 MHz, typ, routed netlist | | 17.11 | | uW | reported | flow |
-| Model carry DNL against the transistors | 0.010 | 0.036 | 0.047 | LSB | <= 0.2 | model, model |
-| Model yield, 1000 draws at 1.08 V | 100 | | 100 | % | >= 99 | model, model |
-| Model SNDR, 10-bit, -0.5 dBFS sine (stretch) | 56.80 | 57.68 | 57.99 | dB | >= 56 | model, model |
-| Model INL, nominal array | | 0.12 | 0.26 | LSB | | model, model |
+| Comparator input-referred noise, boost low | 0.090 | 0.093 | 0.108 | mV rms | <= 0.2 | schematic, cmp_noise |
+| Input pair flicker, boost low | 0.036 | 0.037 | 0.040 | mV rms | | schematic, cmp_noise |
+| Input pair and load white noise, boost low | 0.080 | 0.082 | 0.092 | mV rms | | schematic, cmp_noise |
+| Latch term, boost low | 0.020 | 0.026 | 0.041 | mV rms | | schematic, cmp_noise |
+| Comparator input-referred noise, boost high | 0.072 | 0.077 | 0.091 | mV rms | <= 0.10 (own row) | schematic, cmp_noise |
+| Tail drain-source margin at 0.5 V, worse setting | 13 | 151 | 283 | mV | > 0 | schematic, cmp_noise |
+| Decision time after the strobe, 0.25 LSB overdrive | 3.0 | 5.4 | 11.1 | ns | | schematic, cmp_decide |
+| Preamplifier hysteresis, 30 samples at slow and fast | HY_MIN | | HY_MAX | LSB | <= 0.25 | schematic, cmp_hyst |
+| Sampling error, 29.3 kHz full-scale sine, slow | | 0.360 | | LSB | <= 0.5 (own row) | schematic, th_sine |
+| Hold droop over a 10-bit conversion | 0.0057 | 0.0057 | 0.286 | LSB | <= 0.5 (own row) | schematic, th |
+| Hold pedestal at 0.25 V | -0.156 | -0.139 | -0.088 | LSB | | schematic, th |
+| Hold node movement at the last decision | 0.290 | 0.379 | 1.575 | LSB | <= 0.25 (own row, missed) | schematic, th_kick |
+| Largest vdd - vneg on the hold-gate rail | RS_MIN | RS_TYP | RS_MAX | V | <= 1.6 (own row) | schematic, th |
+| Analog power, 10-bit mode, from vdd and vref | PW_SLOW | PW_TYP | PW_FAST | uW | <= 20 and <= 10 (own row) at typ | extracted core, adc10 |
+| Logic power at 4 MHz, typ, routed netlist | | 17.31 | | uW | reported | flow |
+| Model carry DNL against the transistors | 0.076 | 0.116 | 0.116 | LSB | <= 0.2 | model, model |
+| Model yield, 1000 draws at 1.08 V | YI_MIN | | YI_MAX | % | >= 99 | model, model |
+| Model SNDR, 10-bit, -0.5 dBFS sine (stretch) | 58.09 | 59.27 | 59.51 | dB | >= 56 | model, model |
 
-The noise figure is the root sum of the preamplifier's .noise, referred through its gain, and the
-StrongARM's integration-phase noise referred through the same gain. ngspice has no periodic noise
-analysis and its devices are silent in transient, so both terms are estimates from .noise. The
-analog power at slow and fast is printed for reference, and the limit holds at typ.
+The noise figure is the root sum of the input pair's flicker and white noise from .noise, referred
+through the preamplifier's gain, and of the StrongARM's integration-phase noise referred through the
+same gain. ngspice has no periodic noise analysis and its devices are silent in transient, so every
+term is an estimate from .noise. The white term includes the loads, and the loads' own flicker
+(under 0.009 mV) is printed apart. boost raises the tail current 3.7 times and switches 390 fF onto
+each preamplifier output, so the gain stays and the white term falls. The hold node's movement at
+the last decision is open: the wider input pair pulls vhold toward vdac while the residual is large,
+and at fast the PMOS half's junctions charge vhold (notes 39 and 40). The analog power at slow and
+fast is printed for reference, and the limit holds at typ.
 
 ## 6 The model
 
@@ -173,14 +187,17 @@ The parameters of the three corners are listed in the following table, in units 
 
 | Parameter | typ | slow | fast |
 |---|---|---|---|
-| p, capacitance on vdac to fixed potentials | 0.158 | 0.141 | 0.186 |
+| p, capacitance on vdac to fixed potentials | 0.321 | 0.290 | 0.317 |
 | bottom-plate wiring to vdac, all groups | 0.420 | 0.382 | 0.466 |
-| q - c, held charge beyond Ct | 0.0183 | 0.0172 | 0.0144 |
+| q - c, held charge beyond Ct | 0.0213 | 0.0197 | 0.0156 |
 | c, ct_top to vdac wiring | 0.0108 | 0.0099 | 0.0120 |
 
 The model's p leaves the bottom-plate wiring out, because that wiring moves with the plates and
-adds to the group weights. The dac bench takes its own p estimate from the step of code 32 alone,
-which counts the wiring in the unit, so its figure is smaller (0.11 to 0.14).
+adds to the group weights. The dac bench prints the same p and q - c (p_model and q_minus_c_model)
+beside its own estimate from the step of code 32 alone, which counts the wiring in the unit and so
+is smaller (0.18 to 0.24). p is twice the plan's budget of 0.15, mostly the gate of the
+comparator's wider input device on vdac (8.8 fF of Cgd alone) and the core's 14.5 fF to vss. It
+moves only the gain, which the endpoint line removes.
 
 ## 7 Curves
 
@@ -210,12 +227,13 @@ adc10, on the endpoint line and at the ideal centres.
 ## 8 Control logic
 
 spidra_ctrl goes through the kit's stock OpenROAD flow for ihp-sg13g2 by flow/run.sh, with
-CORNERS = slow fast and a 5 % early and late derate in the SDC. The routed block has 334 cells
-(50 flip-flops) in a core of 8622 um2, no routing or antenna violation, a worst setup slack of 9.643
-ns and a worst hold slack of 0.138 ns over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
-libraries. Its power, 17.11 uW at typ, is taken from a zero-delay simulation of the routed
-netlist through 32 10-bit conversions. The logic bench checks every result and sequence rule of
-section 4 in 1504 checks over 140 results, and the reset test finds no unknown output after reset.
+CORNERS = slow fast and a 5 % early and late derate in the SDC. The routed block has 331 cells
+(51 flip-flops) in a core of 8622 um2, no routing or antenna violation, a worst setup slack of
+9.639 ns and a worst hold slack of 0.130 ns over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+libraries. boost is still a constant low, so synthesis ties it off. The logic's power, 17.31 uW at
+typ, is taken from a zero-delay simulation of the routed netlist through 32 10-bit conversions.
+The logic bench checks every result and sequence rule of section 4, bias_en and boost among them,
+in 1881 checks over 140 results, and the reset test finds no unknown output after reset.
 
 ## 9 Layout and wire loads
 

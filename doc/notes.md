@@ -434,6 +434,14 @@ slowed from 1 ns to 20 ns (at 60.0 us). With 1 Tohm from every node to ground (r
 through. That resistance takes 0.5 pA from the hold node at 0.5 V, 0.007 LSB over a conversion,
 against 20 to 60 pA of junction leakage at fast, so the sign-off options now carry it.
 
+The next clean-clone run (162bae0) stopped in adc10 at typ at 129.13 us, at the same diode. Every
+stop so far fell 4.4 to 4.6 ns after a rising clock edge, while the pump's slow kick edge moves the
+isolated well, and the typ stop repeated exactly in a second run. With gmin at 1e-10 the same deck
+stopped at 12.13 us, again 4.5 ns after an edge. The kick inverter's channels went from 1 um to
+2 um, and a 13 um Cstore in place of 10 um was tried beside it. Both ran the deck through, and the
+longer kick channel was kept because it leaves the rail's size alone. th at the three corners then
+read a hold droop of 0.34 LSB at fast (0.29 before) and a rail span of 1.547 V (1.538).
+
 ## 43 A planted fault that stalled its bench
 
 With the preamplifier's loads exchanged, its outputs snap to one side during cmp_hyst's ramp, and
