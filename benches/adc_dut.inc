@@ -13,7 +13,11 @@ Rdd   vdd_s  vdd   10
 * capacitance alone behind the source resistor, a Newton iterate on the supply
 * node became NaN at a latch decision of the comparator bench, ngspice retried
 * every shorter step from that iterate, and the time step collapsed.
-Cdd   vdd    0     1p
+* With the comparator's tail and the track switch's drivers switching at clock
+* edges, 1 pF let the supply bounce enough that runs stopped at the isolated
+* well's diode of th now and then. 10 pF, a small share of a die rail's
+* decoupling, let every stopped deck through.
+Cdd   vdd    0     10p
 Rref  vref_s vref  10
 Rclk  clk_s  clk   200
 Rin   vin_s  vin   10k

@@ -264,12 +264,15 @@ extraction once its block is drawn.
 
 The items still open are listed below. signoff/pending holds the same.
 
-- The raw code error at codes 511 and 512 is 2 to 3 LSB against ideal centres, the drawn array's
-  gain error of -1.8 to -2.3 LSB. The specification takes code errors after endpoint offset and
-  gain removal, where the error is 0. Three draws of the top-plate wiring are recorded in the design
-  notes.
-- th, cmp, nol and dac_drv are not drawn. Their wiring loads are estimates, and the isolated
-  p-well's area and tie in th are estimates too.
+- The raw code error at codes 511 and 512 is 3 to 5 LSB against ideal centres, the gain error of
+  the drawn array with the comparator's wider input pair (p = 0.29 to 0.32). The specification
+  takes code errors after endpoint offset and gain removal, where the error is at most 1 LSB.
+- The hold node at the last decision moves by 0.29 to 1.58 LSB against the own row's 0.25. The
+  wider input pair pulls vhold toward vdac while the residual is large, and at fast the PMOS half
+  of the track switch adds junction leakage (design notes, sections 39 and 40). The conversion
+  rows are met.
+- th, cmp, nol and dac_drv are not drawn. Their wiring loads are estimates (section 9), and the
+  isolated p-well's area and tie in th are estimates too.
 - The logic takes more power than the analog blocks, mostly in 51 registers clocked every cycle.
   The cell library holds the clock-gating cells sg13g2_lgcp_1 and sg13g2_slgcp_1, which the stock
   platform lists as dont-use, so the flow does not gate any register yet.

@@ -449,3 +449,10 @@ two of the 60 mismatch runs stopped with "trouble with node vdd" at the snap. Th
 saw an error, not a failure, and did not count the fault as caught. The two comparators of the
 bench, boost low and high, had shared one rail. Each now has its own 10 ohm and 1 pF, and all 30
 faulty runs at slow then finished, with hysteresis of 2.6 to 9.1 LSB.
+
+The run after it (9db57ba) stopped twice more at the same diode, adc5 at slow 2 ns after a rising
+edge and th_kick at typ 3.8 ns after a falling one. Both decks went through with 10 pF in place of
+1 pF on the whole-converter decks' supply node, which holds the rail's bounce from the gated tail
+and the switch drivers at clock edges. A die rail feeding hundreds of channels carries far more
+than that, and the power rows read the supply's average current, which the capacitor does not
+change.
