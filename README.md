@@ -20,9 +20,24 @@ units and a terminating unit Ct resolve ten bits in two charge-sharing steps.
 ```
 
 The main results are listed in the following table, over the typ, slow and fast corners. They come
-from RESULTS_RUN. The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the rest.
+from the run of `make test` on a clean clone of commit a56c285 named in section 1. The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the rest.
 
-RESULTS_TABLE
+| Parameter | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|
+| Resolution, rate | | 10 bits at 62.5 kS/s, 5 bits at 250 kS/s | | | | |
+| DNL at the carries 31-32 and 511-512 | 0.139 | 0.199 | 0.391 | LSB | <= 0.6 | extracted core |
+| The same, 30 mismatch samples at slow | 0.060 | | 0.413 | LSB | <= 1 | extracted core |
+| Code error at 31, 32, 511, 512 on the endpoint line | 0 | 0 | 1 | LSB | <= 1 | extracted core |
+| Wrong conversions: 5-bit, modes, reset, dead supply | | 0 | 0 | | 0 | extracted core |
+| Comparator noise, boost low | 0.090 | 0.093 | 0.108 | mV rms | <= 0.2 | schematic |
+| Comparator noise, boost high | 0.072 | 0.077 | 0.091 | mV rms | <= 0.10 | schematic |
+| Sampling error, 29.3 kHz full-scale sine, slow | | 0.356 | | LSB | <= 0.5 | schematic |
+| Hold droop over a 10-bit conversion | 0.005 | 0.005 | 0.338 | LSB | <= 0.5 | schematic |
+| Analog power, 10-bit mode | | 7.21 | | uW | <= 20, own <= 10 | extracted core |
+| Model SNDR and yield (1000 draws at 1.08 V) | 58.2 dB, 100 % | | | | >= 56 dB, >= 99 % | model |
+| Open: hold node at the last decision | 0.29 | 0.38 | 1.53 | LSB | <= 0.25 (own) | schematic |
+| Open: raw code error against ideal centres | 3 | 4 | 5 | LSB | <= 1 (own) | extracted core |
+| Drawn core area | | 14024 | | um2 | | layout |
 
 ## 1 Status
 
@@ -34,7 +49,17 @@ and taken through the kit's stock OpenROAD flow. A Python model, fed at every co
 on the sign-off's own netlist, carries the records too long for transistors: 1000 mismatch draws
 over all 1024 codes and a coherent sine record.
 
-STATUS_RUN
+Every figure of the datasheet and the table above comes from one run of `make test` on a clean
+clone of commit a56c285, and the power by block from `make power` on a clean clone of 9db57ba,
+whose circuits are the same. Later commits change only documents and the list of open items. On
+that run `signoff run signoff/dac_core.toml` ends in SIGNOFF PASS, and `signoff run
+signoff/spidra.toml` ends in SIGNOFF OPEN. CI_TIME Every row of the specification has its bench and
+is met at every corner and in its mismatch samples, the stretch rows too. Two rows of the
+project's own are open, as signoff/pending lists. The raw code error against ideal centres is 3 to
+5 LSB, the gain error of the drawn array with the comparator's wider input pair, while the
+specification's code row, on the endpoint line, is met. The hold node at the last decision moves
+by up to 1.53 LSB at fast against 0.25, which three recorded attempts did not bring down (design
+notes, sections 39 and 40).
 
 The five planted faults are each caught in the same run, as listed in the following table.
 

@@ -456,3 +456,7 @@ edge and th_kick at typ 3.8 ns after a falling one. Both decks went through with
 and the switch drivers at clock edges. A die rail feeding hundreds of channels carries far more
 than that, and the power rows read the supply's average current, which the capacitor does not
 change.
+
+The run of a56c285 then stopped adc10 at slow 72 ns into the supply ramp, at the same diode. The
+same deck without rshunt went past that point, so rshunt was taken out of the sign-off options
+again, and the stops remain a risk of every whole-converter run until their mechanism is found.
