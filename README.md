@@ -49,17 +49,19 @@ and taken through the kit's stock OpenROAD flow. A Python model, fed at every co
 on the sign-off's own netlist, carries the records too long for transistors: 1000 mismatch draws
 over all 1024 codes and a coherent sine record.
 
-Every figure of the datasheet and the table above comes from one run of `make test` on a clean
-clone of commit a56c285, and the power by block from `make power` on a clean clone of 9db57ba,
-whose circuits are the same. Later commits change only documents and the list of open items. On
-that run `signoff run signoff/dac_core.toml` ends in SIGNOFF PASS, and `signoff run
-signoff/spidra.toml` ends in SIGNOFF OPEN. CI_TIME Every row of the specification has its bench and
-is met at every corner and in its mismatch samples, the stretch rows too. Two rows of the
-project's own are open, as signoff/pending lists. The raw code error against ideal centres is 3 to
-5 LSB, the gain error of the drawn array with the comparator's wider input pair, while the
-specification's code row, on the endpoint line, is met. The hold node at the last decision moves
-by up to 1.53 LSB at fast against 0.25, which three recorded attempts did not bring down (design
-notes, sections 39 and 40).
+Every figure of the datasheet and the table above comes from runs of `make test` on clean clones
+of commits 9db57ba and a56c285, whose circuits are the same, and the power by block from
+`make power` on a clean clone of 9db57ba. The converter is not signed off at present. The last
+clean-clone run (89728ee, 20 minutes on 8 cores) ends in SIGNOFF FAIL: `signoff run
+signoff/dac_core.toml` passes, but whole-converter runs and one model block run stopped with a
+collapsed time step at the diode of th's isolated p-well (adc5 and adc10 at slow, the model's hold
+run at fast), so their rows were not measured, and the planted hold-gate fault could not be judged.
+Each stop repeats for a given deck and moves with any change to the circuit or the options (design
+notes, section 42). Every row that was measured in those runs is met except two rows of the
+project's own, which signoff/pending lists: the raw code error against ideal centres (3 to 5 LSB,
+the drawn array's gain error with the wider comparator pair) and the hold node at the last decision
+(up to 1.53 LSB at fast against 0.25, after three recorded attempts, design notes sections 39 and
+40).
 
 The five planted faults are each caught in the same run, as listed in the following table.
 
