@@ -16,7 +16,8 @@ Rdd   vdd_s  vdd   10
 * With the comparator's tail and the track switch's drivers switching at clock
 * edges, 1 pF let the supply bounce enough that runs stopped at the isolated
 * well's diode of th now and then. 10 pF, a small share of a die rail's
-* decoupling, let every stopped deck through.
+* decoupling, let the two stopped decks that were tried through, but later
+* runs still stopped there.
 Cdd   vdd    0     10p
 Rref  vref_s vref  10
 Rclk  clk_s  clk   200
