@@ -460,3 +460,28 @@ change.
 The run of a56c285 then stopped adc10 at slow 72 ns into the supply ramp, at the same diode. The
 same deck without rshunt went past that point, so rshunt was taken out of the sign-off options
 again, and the stops remain a risk of every whole-converter run until their mechanism is found.
+
+## 44 gmin and the isolated well's diode
+
+The clean-clone run of 89728ee stopped three decks at the same diode: adc5 and adc10 at slow
+(44.88 us and 132.88 us, 2 ns after a rising clock edge) and the model's th hold run at fast,
+1.08 V (2.0003 us, 0.3 ns into the hold edge). The hold run fails in one second, so it was run 300
+times with Cwire_vneg from 3.0 to 7.9 fF and the held input from 0.05 to 0.4 V. At the stop the
+diode reads -1.23 V and 1.2 pA, its gmin current, so the junction itself is well inside its
+reverse region; what stops the step is the solver's limiting of that junction's voltage, which
+flags non-convergence whenever an iterate falls below twice the last value less 1 V.
+
+| run of the hold deck, 300 perturbations each          | stopped |
+|--------------------------------------------------------|---------|
+| kit diode, gmin 1e-12 (the default)                    | 12      |
+| the same with 50 iterations a step (itl4)              | 12      |
+| kit diode, gmin 1e-13, 1e-14 or 1e-15                  | 0 each  |
+| copy of the diode without rs, without bv, or without the n = 100 leakage term | 0 each |
+
+The stops depend on gmin, the conductance the simulator puts across every junction, and on the
+diode's series resistance, which gives it an internal node held only by rs and gmin; more
+iterations do not help. With gmin at 1e-10 the stops had come sooner (note 42). The sign-off
+options now set gmin to 1e-14, and the stopped adc5 and adc10 decks at slow ran through with it
+(wrong_codes 0, raw code error 3 LSB). The kit's diode stays as drawn. gmin at 1e-12 put 1.2 pA
+across each junction at 1.2 V; at 1e-14 that is 0.012 pA, far below the junction leakage that the
+hold rows read.
