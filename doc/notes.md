@@ -468,8 +468,9 @@ The clean-clone run of 89728ee stopped three decks at the same diode: adc5 and a
 1.08 V (2.0003 us, 0.3 ns into the hold edge). The hold run fails in one second, so it was run 300
 times with Cwire_vneg from 3.0 to 7.9 fF and the held input from 0.05 to 0.4 V. At the stop the
 diode reads -1.23 V and 1.2 pA, its gmin current, so the junction itself is well inside its
-reverse region; what stops the step is the solver's limiting of that junction's voltage, which
-flags non-convergence whenever an iterate falls below twice the last value less 1 V.
+reverse region. ngspice names a diode as the trouble where its junction-limiting routine cut that
+diode's voltage in the last iteration, which in the reverse region it does when an iterate falls
+below twice the last value less 1 V (read in the ngspice source, not traced in these runs).
 
 | run of the hold deck, 300 perturbations each          | stopped |
 |--------------------------------------------------------|---------|
