@@ -6,7 +6,7 @@ set -u
 cd "$(dirname "$0")/../.."
 work=build/tests/endpoints
 mkdir -p "$work"
-failures=0
+source tests/figures.sh
 
 # Runs known.sp with the measurement and the valid fall of the low frame, and
 # prints its figures as "name value".
@@ -14,20 +14,7 @@ measure() {
     sed -e "s#ENDPOINTS#$PWD/benches/endpoints.ctl#" -e "s#FALL_LOW#$1#" \
         tests/endpoints/known.sp > "$work/known_$1.sp"
     ngspice -b "$work/known_$1.sp" > "$work/known_$1.log" 2>&1
-    sed -n 's/^\([a-z_]*\) *= *\([-0-9.e+]*\)$/\1 \2/p' "$work/known_$1.log"
-}
-
-check() {
-    local name=$1 want=$2 tolerance=$3 got
-    got=$(awk -v n="$name" '$1 == n {print $2}' <<< "$figures")
-    if [ -z "$got" ]; then
-        echo "MISS  $name: no value"; failures=$((failures + 1)); return
-    fi
-    if awk -v g="$got" -v w="$want" -v t="$tolerance" 'BEGIN {exit !((g - w) ^ 2 <= t ^ 2)}'; then
-        echo "ok    $name = $got"
-    else
-        echo "MISS  $name = $got, expected $want"; failures=$((failures + 1))
-    fi
+    figures_of "$work/known_$1.log"
 }
 
 # ---------------------------------------------------------------------------
@@ -50,11 +37,7 @@ check line_shift "$(awk -v l="$lsb" 'BEGIN {print (3.2 - 3 * 1015.8 / 1020) * l}
 # The low frame's result is asked for at a third fall of valid, which the
 # waveform does not have, so no line may come out.
 figures=$(measure 3)
-if awk '$1 == "line_gain" || $1 == "line_shift" {found = 1} END {exit !found}' <<< "$figures"; then
-    echo "MISS  missing read-out: a line was still printed"; failures=$((failures + 1))
-else
-    echo "ok    missing read-out gives no line"
-fi
+check_absent "missing read-out" line_gain line_shift
 
 echo "endpoint tests: $failures misses"
 [ "$failures" -eq 0 ]

@@ -6,7 +6,7 @@ set -u
 cd "$(dirname "$0")/../.."
 work=build/tests/sine_fit
 mkdir -p "$work"
-failures=0
+source tests/figures.sh
 
 # Runs known.sp with two frame errors, a stop time and a frame count, and
 # prints its figures as "name value".
@@ -15,20 +15,7 @@ measure() {
     sed -e "s#SINE_FIT#$PWD/benches/sine_fit.ctl#" -e "s#SPIKE_A#$2#" -e "s#SPIKE_B#$3#" \
         -e "s#STOP#$4#" -e "s#FRAMES#$5#" tests/sine_fit/known.sp > "$work/$name.sp"
     ngspice -b "$work/$name.sp" > "$work/$name.log" 2>&1
-    sed -n 's/^\([a-z_]*\) *= *\([-0-9.e+]*\)$/\1 \2/p' "$work/$name.log"
-}
-
-check() {
-    local name=$1 want=$2 tolerance=$3 got
-    got=$(awk -v n="$name" '$1 == n {print $2}' <<< "$figures")
-    if [ -z "$got" ]; then
-        echo "MISS  $name: no value"; failures=$((failures + 1)); return
-    fi
-    if awk -v g="$got" -v w="$want" -v t="$tolerance" 'BEGIN {exit !((g - w) ^ 2 <= t ^ 2)}'; then
-        echo "ok    $name = $got"
-    else
-        echo "MISS  $name = $got, expected $want"; failures=$((failures + 1))
-    fi
+    figures_of "$work/$name.log"
 }
 
 # Expected figures for frame errors a and b (LSB) at frames 5 and 12. The 32
@@ -92,11 +79,7 @@ check sampling_delay_ns  60    0.05
 # A run that ends before the last frames
 # ---------------------------------------------------------------------------
 figures=$(measure known_short 3 -2 400u 32)
-if awk '$1 == "sampling_error_lsb" {found = 1} END {exit !found}' <<< "$figures"; then
-    echo "MISS  short run: a sampling error was still printed"; failures=$((failures + 1))
-else
-    echo "ok    short run gives no sampling error"
-fi
+check_absent "short run" sampling_error_lsb
 
 echo "sine fit tests: $failures misses"
 [ "$failures" -eq 0 ]
