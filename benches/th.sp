@@ -16,6 +16,7 @@ Spidra th: hold droop, pedestal, settling and the hold-gate rails
 * at 10.25 us and then moves the input to vafter for a 10-bit conversion.
 Vdd  vdd_s 0 pwl(0 0 0.5u {vdd})
 Rdd  vdd_s vdd 10
+Cdd  vdd   0     1p                                        $ decoupling, holds a Newton iterate on vdd
 Vclk clk_s 0 pulse(0 {vdd} 0.6u 1n 1n 124n 250n)
 Rclk clk_s clk 200
 Vin  vin_s 0 pwl(0 0 2.2u 0 2.21u 0.5 4.5u 0.5 4.51u {vsample}

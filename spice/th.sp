@@ -36,7 +36,7 @@ XCpump   pump   kick  cap_cmim w=3.5u l=3.5u                     $ 20 fF
 XCdiv    pump   vss   cap_cmim w=7.5u l=7.5u                     $ 86 fF, sets k
 XMrst    vss    py    pump vss sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMpass   vneg   px    pump vss sg13_lv_pmos w=0.5u l=0.13u ng=1
-XCstore  vneg   vss   cap_cmim w=10u l=10u                       $ 150 fF, vneg stays below -0.07 V through the hold edge
+XCstore  vneg   vss   cap_cmim w=14u l=14u                       $ 290 fF, vneg stays below -0.07 V through the hold edge and holds a Newton iterate
 XMkeep   vss    vss   vneg vss sg13_lv_pmos w=0.15u l=0.13u ng=1 $ bounds vneg from above at power-up
 
 * The NMOS devices whose sources switch to vneg sit in one isolated p-well tied
