@@ -286,7 +286,7 @@ brackets are the review's own.
        once gain, offset and delay are fitted out (4.2 LSB with the NMOS alone). The PMOS
        junctions add hold drift at fast (note 39).
      - Own row sampling_error (``th_sine``, slow), hold_droop, rail_stress, rail_junctions and
-       strobe_kick (open at typ and fast, see signoff/pending).
+       strobe_kick (open at every corner, see signoff/pending).
    * - 26 (18)
      - adc5 converted codes 0 to 7 and 24 to 31 only.
      - serious

@@ -7,6 +7,7 @@
 # POWER_FOLDER the spec/ folder of `make power`. Every value is read from the
 # runs' logs and the model's parameter files, and a missing one stops the script.
 
+import re
 import sys
 from pathlib import Path
 
@@ -102,16 +103,25 @@ def power(power_spec, output):
 # ---------------------------------------------------------------------------
 # Code tests in both modes at the three corners
 # ---------------------------------------------------------------------------
+def expected_5bit(deck):
+    """The 5-bit code expected of each conversion, from the deck's wrong_codes line."""
+    pairs = re.findall(r"abs\(code(\d+)-(\d+)\)", Path(deck).read_text())
+    if len(pairs) != 16:
+        sys.exit(f"plot_datasheet: {deck}: {len(pairs)} expected codes, not 16")
+    return [int(code) // 32 for _, code in sorted(pairs, key=lambda pair: int(pair[0]))]
+
+
 def codes(spec, output):
-    expected_5bit = [0, 31, 1, 30, 2, 29, 3, 28, 4, 27, 5, 26, 6, 25, 7, 24]
     targets_10bit = [31, 32, 511, 512]
     figure, (left, right) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.3, SIZE[1]))
+    highest = 1
 
     for offset, corner in zip((-0.2, 0.0, 0.2), CORNERS):
+        expected = expected_5bit(Path(spec) / "adc5" / corner / "run.sp")
         names = [f"code{index}" for index in range(1, 17)]
         found = figures(Path(spec) / "adc5" / corner / "run.log", names)
-        error = [found[name] / 32 - code for name, code in zip(names, expected_5bit)]
-        left.plot(np.array(expected_5bit) + offset, error, "o", ms=3, label=corner)
+        error = [found[name] / 32 - code for name, code in zip(names, expected)]
+        left.plot(np.array(expected) + offset, error, "o", ms=3, label=corner)
 
         names = [f"code_{code}" for code in targets_10bit] + [f"raw_{code}" for code in targets_10bit]
         found = figures(Path(spec) / "adc10" / corner / "run.log", names)
@@ -120,6 +130,7 @@ def codes(spec, output):
         positions = np.arange(4) + offset
         right.plot(positions, line, "o", ms=3, color=f"C{CORNERS.index(corner)}", label=corner)
         right.plot(positions, raw, "x", ms=4, color=f"C{CORNERS.index(corner)}")
+        highest = max(highest, *raw)
 
     left.set_xlabel("5-bit code centre")
     left.set_ylabel("returned - expected (codes)")
@@ -128,7 +139,7 @@ def codes(spec, output):
     left.legend(fontsize=7)
     right.set_xticks(range(4), [str(code) for code in targets_10bit])
     right.set_xlabel("10-bit code centre")
-    right.set_ylim(-1.5, 3.5)
+    right.set_ylim(-1.5, highest + 0.5)
     right.set_title("10-bit: o endpoint line, x ideal centre", fontsize=9)
     for axes in (left, right):
         axes.axhline(0, color="0.6", lw=0.5)

@@ -20,22 +20,22 @@ units and a terminating unit Ct resolve ten bits in two charge-sharing steps.
 ```
 
 The main results are listed in the following table, over the typ, slow and fast corners. They come
-from the run of `make test` on a clean clone of commit a56c285 named in section 1. The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the rest.
+from the run of `make test` on a clean clone of commit a9e06e2 named in section 1. The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the rest.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
 | Resolution, rate | | 10 bits at 62.5 kS/s, 5 bits at 250 kS/s | | | | |
-| DNL at the carries 31-32 and 511-512 | 0.139 | 0.199 | 0.391 | LSB | <= 0.6 | extracted core |
-| The same, 30 mismatch samples at slow | 0.060 | | 0.413 | LSB | <= 1 | extracted core |
+| DNL at the carries 31-32 and 511-512 | 0.139 | 0.199 | 0.389 | LSB | <= 0.6 | extracted core |
+| The same, 30 mismatch samples at slow | 0.059 | | 0.411 | LSB | <= 1 | extracted core |
 | Code error at 31, 32, 511, 512 on the endpoint line | 0 | 0 | 1 | LSB | <= 1 | extracted core |
 | Wrong conversions: 5-bit, modes, reset, dead supply | | 0 | 0 | | 0 | extracted core |
 | Comparator noise, boost low | 0.090 | 0.093 | 0.108 | mV rms | <= 0.2 | schematic |
 | Comparator noise, boost high | 0.072 | 0.077 | 0.091 | mV rms | <= 0.10 | schematic |
-| Sampling error, 29.3 kHz full-scale sine, slow | | 0.356 | | LSB | <= 0.5 | schematic |
-| Hold droop over a 10-bit conversion | 0.005 | 0.005 | 0.338 | LSB | <= 0.5 | schematic |
+| Sampling error, 29.3 kHz full-scale sine, slow | | 0.353 | | LSB | <= 0.5 | schematic |
+| Hold droop over a 10-bit conversion | 0.005 | 0.021 | 0.365 | LSB | <= 0.5 | schematic |
 | Analog power, 10-bit mode | | 7.21 | | uW | <= 20, own <= 10 | extracted core |
 | Model SNDR and yield (1000 draws at 1.08 V) | 58.2 dB, 100 % | | | | >= 56 dB, >= 99 % | model |
-| Open: hold node at the last decision | 0.29 | 0.38 | 1.53 | LSB | <= 0.25 (own) | schematic |
+| Open: hold node at the last decision | 0.27 | 0.35 | 1.54 | LSB | <= 0.25 (own) | schematic |
 | Open: raw code error against ideal centres | 3 | 4 | 5 | LSB | <= 1 (own) | extracted core |
 | Drawn core area | | 14024 | | um2 | | layout |
 
@@ -49,19 +49,19 @@ and taken through the kit's stock OpenROAD flow. A Python model, fed at every co
 on the sign-off's own netlist, carries the records too long for transistors: 1000 mismatch draws
 over all 1024 codes and a coherent sine record.
 
-Every figure of the datasheet and the table above comes from runs of `make test` on clean clones
-of commits 9db57ba and a56c285, whose circuits are the same, and the power by block from
-`make power` on a clean clone of 9db57ba. The converter is not signed off at present. The last
-clean-clone run (89728ee, 20 minutes on 8 cores) ends in SIGNOFF FAIL: `signoff run
-signoff/dac_core.toml` passes, but whole-converter runs and one model block run stopped with a
-collapsed time step at the diode of th's isolated p-well (adc5 and adc10 at slow, the model's hold
-run at fast), so their rows were not measured, and the planted hold-gate fault could not be judged.
-Each stop repeats for a given deck and moves with any change to the circuit or the options (design
-notes, section 42). Every row that was measured in those runs is met except two rows of the
-project's own, which signoff/pending lists: the raw code error against ideal centres (3 to 5 LSB,
-the drawn array's gain error with the wider comparator pair) and the hold node at the last decision
-(up to 1.53 LSB at fast against 0.25, after three recorded attempts, design notes sections 39 and
-40).
+Every figure of the datasheet and the table above comes from the run of `make test` on a clean
+clone of commit a9e06e2 (20 minutes on 8 cores), and the power by block from `make power` at the
+same commit. The converter is not signed off: that run ends with `signoff run
+signoff/dac_core.toml` in SIGNOFF PASS and `signoff run signoff/spidra.toml` in SIGNOFF OPEN, 25
+of its 27 items passed. Every row of the specification is met at every corner and in its mismatch
+samples. Two rows of the project's own stay open, and signoff/pending lists them: the raw code
+error against ideal centres (3 to 5 LSB, the drawn array's gain error with the wider comparator
+pair) and the hold node at the last decision (up to 1.54 LSB at fast against 0.25, after three
+recorded attempts, design notes sections 39 and 40). Earlier clean-clone runs stopped now and then
+with a collapsed time step at the diode of th's isolated p-well; the cause, a Newton iterate that
+the kit diode's breakdown branch turns into NaN, and the changes against it are in the design
+notes, sections 42, 44 and 45. The run of a9e06e2 had no such stop, which shows that the stops are
+rarer, not that they cannot recur.
 
 The five planted faults are each caught in the same run, as listed in the following table.
 

@@ -112,9 +112,9 @@ mode). An input below 0 V or above Vref converts to zero or full scale.
 
 The sign-off runs every bench at three corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
 passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Every figure in this section comes from one
-run of `make test` on a clean clone of commit a56c285, except the power by block, which comes
-from `make power` on a clean clone of 9db57ba, whose circuits and power deck are the same. The source column says whether a figure comes from the model,
-the schematic or the extracted layout. Benches that hold the array simulate dac_core as extracted
+run of `make test` on a clean clone of commit a9e06e2 (20 minutes on 8 cores), except the power
+by block, which comes from `make power` at the same commit. The source column says whether a
+figure comes from the model, the schematic or the extracted layout. Benches that hold the array simulate dac_core as extracted
 from its layout (capacitance only), while th, cmp, nol and dac_drv are schematics with estimated
 wire loads (section 9). The minimum and maximum are over the three corners. The characteristics
 are listed in the following table.
@@ -124,14 +124,14 @@ are listed in the following table.
 | Resolution | | 10 or 5 | | bits | | |
 | Conversion rate, 10-bit and 5-bit | | 62.5 and 250 | | kS/s | | |
 | Input range | 0 | | 0.5 | V | | |
-| DNL at 31-32 and 511-512, worst | 0.139 | 0.199 | 0.391 | LSB | <= 0.6 | extracted core, dac |
-| The same, 30 mismatch samples at slow | 0.060 | | 0.413 | LSB | <= 1 | extracted core, dac |
-| The same at 1.0 V, typ (stretch) | | 0.186 | | LSB | <= 1 | extracted core, dac |
+| DNL at 31-32 and 511-512, worst | 0.139 | 0.199 | 0.389 | LSB | <= 0.6 | extracted core, dac |
+| The same, 30 mismatch samples at slow | 0.059 | | 0.411 | LSB | <= 1 | extracted core, dac |
+| The same at 1.0 V, typ (stretch) | | 0.187 | | LSB | <= 1 | extracted core, dac |
 | Code error at 31, 32, 511, 512 after endpoint removal | 0 | 0 | 1 | LSB | <= 1 | extracted core, adc10 |
 | Code error at the same codes against ideal centres | 3 | 4 | 5 | LSB | <= 1 (own row, missed) | extracted core, adc10 |
 | Gain error at code 512, before endpoint removal | -3.94 | -3.35 | -2.97 | LSB | | extracted core, dac |
 | p, the model's definition | 0.289 | 0.321 | 0.321 | units | | extracted core, dac |
-| q - c, the model's definition | 0.0156 | 0.0212 | 0.0212 | units | | extracted core, dac |
+| q - c, the model's definition | 0.0156 | 0.0214 | 0.0214 | units | | extracted core, dac |
 | Wrong 5-bit conversions of 16 at 250 kS/s | | 0 | 0 | | 0 | extracted core, adc5 |
 | Wrong conversions, both modes, mode changes, over-range, reset | | 0 | 0 | | 0 | extracted core, adc_modes |
 | Wrong first results from a dead supply | | 0 | 0 | | 0 | extracted core, adc_startup |
@@ -143,16 +143,16 @@ are listed in the following table.
 | Tail drain-source margin at 0.5 V, worse setting | 13 | 151 | 283 | mV | > 0 | schematic, cmp_noise |
 | Decision time after the strobe, 0.25 LSB overdrive | 3.0 | 5.4 | 11.1 | ns | | schematic, cmp_decide |
 | Preamplifier hysteresis, 30 samples at slow and fast | 0.006 | | 0.014 | LSB | <= 0.25 | schematic, cmp_hyst |
-| Sampling error, 29.3 kHz full-scale sine, slow | | 0.356 | | LSB | <= 0.5 (own row) | schematic, th_sine |
-| Hold droop over a 10-bit conversion | 0.0049 | 0.0049 | 0.338 | LSB | <= 0.5 (own row) | schematic, th |
-| Hold pedestal at 0.25 V | -0.141 | -0.139 | -0.090 | LSB | | schematic, th |
-| Hold node movement at the last decision | 0.290 | 0.379 | 1.528 | LSB | <= 0.25 (own row, missed) | schematic, th_kick |
-| Largest vdd - vneg on the hold-gate rail | 1.275 | 1.421 | 1.547 | V | <= 1.6 (own row) | schematic, th |
-| Analog power, 10-bit mode, from vdd and vref | 4.46 | 7.21 | 13.81 | uW | <= 20 and <= 10 (own row) at typ | extracted core, adc10 |
+| Sampling error, 29.3 kHz full-scale sine, slow | | 0.353 | | LSB | <= 0.5 (own row) | schematic, th_sine |
+| Hold droop over a 10-bit conversion | 0.0045 | 0.021 | 0.365 | LSB | <= 0.5 (own row) | schematic, th |
+| Hold pedestal at 0.25 V | -0.169 | -0.155 | -0.098 | LSB | | schematic, th |
+| Hold node movement at the last decision | 0.267 | 0.351 | 1.541 | LSB | <= 0.25 (own row, missed) | schematic, th_kick |
+| Largest vdd - vneg on the hold-gate rail | 1.275 | 1.420 | 1.546 | V | <= 1.6 (own row) | schematic, th |
+| Analog power, 10-bit mode, from vdd and vref | 4.46 | 7.21 | 13.80 | uW | <= 20 and <= 10 (own row) at typ | extracted core, adc10 |
 | Logic power at 4 MHz, typ, routed netlist | | 17.31 | | uW | reported | flow |
-| Model carry DNL against the transistors | 0.076 | 0.116 | 0.116 | LSB | <= 0.2 | model, model |
+| Model carry DNL against the transistors | 0.077 | 0.120 | 0.120 | LSB | <= 0.2 | model, model |
 | Model yield, 1000 draws at 1.08 V | 100 | | 100 | % | >= 99 | model, model |
-| Model SNDR, 10-bit, -0.5 dBFS sine (stretch) | 58.18 | 59.27 | 59.52 | dB | >= 56 | model, model |
+| Model SNDR, 10-bit, -0.5 dBFS sine (stretch) | 58.20 | 59.27 | 59.52 | dB | >= 56 | model, model |
 
 The noise figure is the root sum of the input pair's flicker and white noise from .noise, referred
 through the preamplifier's gain, and of the StrongARM's integration-phase noise referred through the
@@ -267,7 +267,7 @@ The items still open are listed below. signoff/pending holds the same.
 - The raw code error at codes 511 and 512 is 3 to 5 LSB against ideal centres, the gain error of
   the drawn array with the comparator's wider input pair (p = 0.29 to 0.32). The specification
   takes code errors after endpoint offset and gain removal, where the error is at most 1 LSB.
-- The hold node at the last decision moves by 0.29 to 1.53 LSB against the own row's 0.25. The
+- The hold node at the last decision moves by 0.27 to 1.54 LSB against the own row's 0.25. The
   wider input pair pulls vhold toward vdac while the residual is large, and at fast the PMOS half
   of the track switch adds junction leakage (design notes, sections 39 and 40). The conversion
   rows are met.

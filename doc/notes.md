@@ -483,6 +483,44 @@ The stops depend on gmin, the conductance the simulator puts across every juncti
 diode's series resistance, which gives it an internal node held only by rs and gmin; more
 iterations do not help. With gmin at 1e-10 the stops had come sooner (note 42). The sign-off
 options now set gmin to 1e-14, and the stopped adc5 and adc10 decks at slow ran through with it
-(wrong_codes 0, raw code error 3 LSB). The kit's diode stays as drawn. gmin at 1e-12 put 1.2 pA
+(wrong_codes 0, raw code error 3 LSB). The clean-clone run of f678e59 with gmin at 1e-14 still
+stopped once, adc_modes at fast at 65.88 us (note 45). The kit's diode stays as drawn. gmin at 1e-12 put 1.2 pA
 across each junction at 1.2 V; at 1e-14 that is 0.012 pA, far below the junction leakage that the
 hold rows read.
+
+## 45 A NaN from the well diode's breakdown branch
+
+With ngspice's debug output on (`set ngdebug`), both stops of note 44 that could be repeated, the
+th hold deck at fast, 1.08 V at 2.0003 us and adc_modes at fast at 65.88 us, print "node vdd is
+nan" at every retry, the failure of note 32. The kit's isolated-well diode carries a breakdown
+branch at 9.7 V with an emission coefficient of 0.1, a slope of 2.6 mV. ngspice limits an iterate
+in breakdown only once it lies beyond the forward critical voltage, about 0.9 V past the breakdown
+voltage, so an iterate that puts the junction between about -9.7 and -10.6 V is evaluated as it
+stands: up to exp(349) times the saturation current, about 1e133 A, and the next solve is NaN.
+Iterates do reach that region: copies of the diode with only the breakdown voltage moved to 20 V
+changed the run (hold droop 0.21600 against 0.21580 LSB at fast), and the stopped hold deck ran
+through. Once an iterate is NaN, every shorter retry starts from it (note 32).
+
+Such an iterate needs vneg some 8 V below its value, or vdd 8 V above. The th bench's supply sat
+behind 10 ohm with no capacitor, so it now carries 1 pF as the other benches do, and the stopped
+hold deck ran through with it. Cstore on vneg went from 10 um to 14 um (150 to 290 fF), which
+halves the step of vneg that a given current error gives in one iteration. Neither is a proof
+that the stops are gone: the stops are rare events of long runs, and no population of
+whole-converter runs was made; the clean-clone runs of `make test` are the record.
+
+## 46 A stale list in the code-test plot
+
+The datasheet's code-test curve took the sixteen expected 5-bit codes from a list in
+model/plot_datasheet.py, which still held the first adc5 centres after the deck moved to sixteen
+centres over the whole range. The plot then showed conversions 1 code off that the bench had
+judged right (wrong_codes 0 at every corner), and its 10-bit panel cut off the raw errors of 4 and
+5 LSB at typ and fast. The script now reads the expected codes from the wrong_codes line of the
+deck that ran, stops where it does not find sixteen, and sizes the panel to the largest raw error.
+
+## 47 Crossing runs shown as runs without figures
+
+doc/crossings.md listed every cmp_noise and cmp_decide run under "Runs that gave no figures",
+with its figures in the line, and left those benches' tables empty. The sim lists the first
+figures of a run and ends the line with "and 9 more", which benches/crossings_table.py did not
+read. It now takes the listed figures into the table and says under the table how many more the
+sim counted and where their logs are.
