@@ -114,8 +114,8 @@ The sign-off runs every bench at three corners: typ (tt, 1.2 V, 27 C), slow (ss,
 passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Every figure in this section comes from one
 run of `make test` on a clean clone of commit a9e06e2 (20 minutes on 8 cores), except the power
 by block, which comes from `make power` at the same commit. The source column says whether a
-figure comes from the model, the schematic or the extracted layout. Benches that hold the array simulate dac_core as extracted
-from its layout (capacitance only), while th, cmp, nol and dac_drv are schematics with estimated
+figure comes from the model, the schematic or the extracted layout. Benches that hold the array
+simulate dac_core as extracted from its layout (capacitance only), while th, cmp, nol and dac_drv are schematics with estimated
 wire loads (section 9). The minimum and maximum are over the three corners. The characteristics
 are listed in the following table.
 
