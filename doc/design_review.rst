@@ -286,7 +286,8 @@ brackets are the review's own.
        once gain, offset and delay are fitted out (4.2 LSB with the NMOS alone). The PMOS
        junctions add hold drift at fast (note 39).
      - Own row sampling_error (``th_sine``, slow), hold_droop, rail_stress, rail_junctions and
-       strobe_kick (open at every corner, see signoff/pending).
+       strobe_kick (met at slow and typ since the vhold side of the input pair is neutralised,
+       open at fast, see signoff/pending).
    * - 26 (18)
      - adc5 converted codes 0 to 7 and 24 to 31 only.
      - serious

@@ -54,6 +54,17 @@ XMPTB  cs    pbias tsb vdd sg13_lv_pmos w=49u l=0.5u ng=49      ; 26 uA at tt
 XMP1   outn  inp   cs  cs  sg13_lv_pmos w=24u l=0.3u ng=12
 XMP2   outp  inn   cs  cs  sg13_lv_pmos w=24u l=0.3u ng=12
 
+* neutralisation of the vhold side
+* XMP1's gate-drain overlap, about 8.8 fF, carries the output swing onto vhold
+* while the residual is large. A capacitor of the same value from the other
+* output cancels it: th_kick at 0.5 V, 8 LSB of residual at the last decision,
+* 0.35 -> 0.20 LSB at typ. The vdac side is left as it is, because its kick is
+* part of the level that the dac bench measures, and neutralising it too gave
+* 0.26 LSB. outn carries an equal capacitor to vss, so both outputs see the
+* same load.
+XCN1   outp  inp   cap_cmim w=2.4u l=2.4u                       ; 9.0 fF at typ
+XCN2   outn  vss   cap_cmim w=2.4u l=2.4u
+
 * diode loads
 XMD1   outn  outn  vss vss sg13_lv_nmos w=36u l=1.5u ng=12      ; weak inversion, gates are the output load
 XMD2   outp  outp  vss vss sg13_lv_nmos w=36u l=1.5u ng=12

@@ -524,3 +524,30 @@ with its figures in the line, and left those benches' tables empty. The sim list
 figures of a run and ends the line with "and 9 more", which benches/crossings_table.py did not
 read. It now takes the listed figures into the table and says under the table how many more the
 sim counted and where their logs are.
+
+## 48 The comparator's overlap on vhold, and the hold node's leakage at fast
+
+th_kick read 0.35 LSB at typ and 0.27 at slow at the last decision. Its 0.5 V frame is above the
+drawn converter's top level: vdac ends at 0.4960 V against 0.5001 V held (typ), 8 LSB of
+residual, and the preamplifier's outputs are then 31 mV apart. XMP1's gate-drain overlap, about
+8.8 fF, carries that swing onto vhold (-0.2 LSB), and the common source, which follows the mean of
+the two inputs, adds about -0.1 LSB through the gate-source capacitance. A 9 fF MIM from the other
+output to vhold cancels the first term. Runs by hand on the clean-clone run folders of a9e06e2,
+the capacitor added to the cells file: 0.351 -> 0.205 LSB at typ, 0.267 -> 0.160 at slow,
+1.541 -> 1.534 at fast. The same capacitor on the vdac side as well gave 0.262 at typ, because the
+kick on vdac moves the residual, so only the vhold side is neutralised, and outn carries an equal
+capacitor to vss so the outputs stay balanced. `signoff sim signoff/spidra.toml th_kick --corner
+typ` on the changed schematic gives 0.204 LSB; cmp_noise (0.093 mV, boost 0.077 mV), cmp_hyst
+(0.0093 LSB) and cmp_decide (no wrong decision, 5.4 ns) at typ are as before.
+
+At fast the figure is the drift of vhold. benches/hold_leak.sp prints the current of each device
+on vhold in hold at ff, 1.32 V, 85 C. With 0 V held, the track PMOS gives 41 pA into vhold (14 pA
+of gate-drain tunnelling from its gate at vdd, the rest its p+ junction), its dummy 19 pA, the
+NMOS dummy 20 pA (tunnelling from its gate at vgh) and the comparator's vhold device 45 pA while
+the tail is on, half the conversion, and 0.7 pA out while it is off. About 100 pA on 1.6 pF over
+the 10 us from the sample to the last decision is 1.3 LSB, which is what th_kick reads. The
+limit of 0.25 LSB needs about 20 pA. A PMOS well at the 0.5 V reference in place of vdd, measured
+on the same two devices, gives 25 and 7 pA in place of 41 and 19, so the total would fall to about
+75 pA, 0.95 LSB; it was not built, since it does not reach the limit and ties the reference to
+the well of a switch whose input may go above it. No single device holds the drift, so this is the
+fourth recorded attempt, and strobe_kick stays open at fast.
