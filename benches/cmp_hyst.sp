@@ -61,7 +61,10 @@ Xcmp1    inp1 inn1 lclk rst bias_en boost_high dout1 vdd1 0 cmp
 * ----------------------------------------------------------------------------
 .control
 save v(inp0) v(inn0) v(xcmp0.outp) v(xcmp0.outn) v(inp1) v(inn1) v(xcmp1.outp) v(xcmp1.outn)
-tran 100n 1000u 0 1u
+* The step is held to 0.5 us. At 1 us a preamplifier that latches (the planted
+* fault of exchanged loads) stopped one mismatch run with a collapsed step at
+* its flip, once the vhold side was neutralised.
+tran 100n 1000u 0 0.5u
 
 * A crossing that is missing, as on a preamplifier latched to one side, has
 * no value, and the run stops at its first use.

@@ -42,7 +42,13 @@ XMkeep   vss    vss   vneg vss sg13_lv_pmos w=0.15u l=0.13u ng=1 $ bounds vneg f
 * The NMOS devices whose sources switch to vneg sit in one isolated p-well tied
 * to vneg, with its n-isolation at vdd. Their n+ junctions then face vneg, not
 * the substrate, and the well junction is reversed by vdd - vneg.
-Xiso     vneg   vdd   vss  isolbox w=8u l=7u                    $ seven small devices and a well tie
+Xiso     vneg   nwiso vss  isolbox w=8u l=7u                    $ seven small devices and a well tie
+
+* The n-isolation is tied to vdd through a resistor. Tied straight to vdd, a
+* Newton iterate of vdd at a strobe reached the well diode's breakdown branch,
+* which the simulator evaluates unlimited, and the run stopped on a NaN. The
+* well carries only leakage, so the tie drops nothing.
+XRnw     nwiso  vdd   vss  rhigh w=0.5u l=5u                    $ about 15 kohm
 
 * ----------------------------------------------------------------------------
 * Dummy gate rail vgh = (1 - k) vdd
@@ -129,6 +135,7 @@ Cwire_gd    gd    vss 1.3f                                       $ estimate, 15 
 Cwire_gp    gp    vss 1.7f                                       $ estimate, 20 um Metal1
 Cwire_gpd   gpd   vss 1.3f                                       $ estimate, 15 um Metal1
 Cwire_vneg  vneg  vss 4.4f                                       $ estimate, 60 um Metal2
+Cwire_nwiso nwiso vss 0.7f                                       $ estimate, 10 um Metal1
 Cwire_vgh   vgh   vss 2.9f                                       $ estimate, 40 um Metal2
 Cwire_pump  pump  vss 1.5f                                       $ estimate, 20 um Metal2
 Cwire_q     q     vss 1.5f                                       $ estimate, 20 um Metal2

@@ -551,3 +551,17 @@ on the same two devices, gives 25 and 7 pA in place of 41 and 19, so the total w
 75 pA, 0.95 LSB; it was not built, since it does not reach the limit and ties the reference to
 the well of a switch whose input may go above it. No single device holds the drift, so this is the
 fourth recorded attempt, and strobe_kick stays open at fast.
+
+## 49 Two stops after the neutralisation
+
+The clean-clone run of the neutralised comparator stopped twice, and both decks stop the same way
+when rerun by hand from their run folders. adc_modes at typ collapsed its step at 68.0 us, at the
+strobe of trial 8, with `set ngdebug` reporting "node vdd is nan" at every retry, the failure of
+sections 32 and 45 at th's well diode. The n-isolation of th's isolated well now reaches vdd through
+a 15 kohm rhigh, so an iterate of vdd no longer lands directly on the diode's breakdown branch; the
+same deck with the tie runs through and returns its six codes (wrong_codes 0). As in section 45,
+this shows one stop gone, not that every stop is. The second stop was in the planted fault of
+exchanged preamplifier loads: cmp_hyst at slow, mismatch sample 28, collapsed its step at 761 us
+where the latching preamplifier flips, so preamp_stability gave an error in place of a miss and the
+fault was not counted as caught. With a largest step of 0.5 us in place of 1 us, the 60 mismatch
+runs of the faulted copy all finish (hysteresis 0.13 to 9.8 LSB, 1 us stopped one of 60).
