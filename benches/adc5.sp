@@ -14,7 +14,8 @@ Spidra adc5: 5-bit mode at 250 kS/s across the range
 
 * controls
 Vrst  rst_s  0 pwl(0 0 300n 0 301n {vdd})
-Vmode mode_s 0 0
+Vmode1 mode1_s 0 0
+Vmode0 mode0_s 0 0
 
 * input, code centres alternating low and high after a settling frame
 * The codes reach both ends and both sides of the 8, 16 and 24 carries. Each new

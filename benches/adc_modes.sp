@@ -21,7 +21,8 @@ Spidra adc_modes: both modes, mode changes, over-range and reset
 Vrst  rst_s  0 pwl(0 0 300n 0 301n {vdd} {trst} {vdd} {trst+1n} 0 {trel} 0 {trel+1n} {vdd})
 
 * mode, 10-bit to 5-bit inside frame 0, 5-bit to 10-bit inside frame 3
-Vmode mode_s 0 pwl(0 {vdd} {t0+8u} {vdd} {t0+8.001u} 0
+Vmode1 mode1_s 0 0
+Vmode0 mode0_s 0 pwl(0 {vdd} {t0+8u} {vdd} {t0+8.001u} 0
 + {ts1+2*t5+2u} 0 {ts1+2*t5+2.001u} {vdd})
 
 * input

@@ -41,8 +41,10 @@ Vclk  clk_s  0 pulse(0 {vdd} 125n 1n 1n 124n 250n)
 Rclk  clk_s  clk   200
 Vrst  rst_s  0 pwl(0 0 300n 0 301n {vdd})
 Rrst  rst_s  rst_n 200
-Vmode mode_s 0 pwl(0 0 {t0+2u} 0 {t0+2.001u} {vdd})
-Rmode mode_s mode  200
+Vmode1 mode1_s 0 0
+Vmode0 mode0_s 0 pwl(0 0 {t0+2u} 0 {t0+2.001u} {vdd})
+Rmode1 mode1_s mode1 200
+Rmode0 mode0_s mode0 200
 
 * a slow ramp over the range, so that the words change from frame to frame
 Vin   vin_s  0 pwl(0 0.1 {tstop} 0.4)
@@ -59,8 +61,8 @@ Xcmp  vhold vdac lclk rst bias_en boost dout vdd_cmp 0 cmp
 Xroutes vdac vhold bp4 bp3 bp2 bp1 bp0 s1 s2 rst en lclk dout 0 routes
 Cwire_clk clk 0 100f
 
-Xctrl clk rst_n mode dout track share clear cmp_en bias_en boost w4 w3 w2 w1 w0
-+     d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd 0 ctrl
+Xctrl clk rst_n mode1 mode0 dout track share clear cmp_en bias_en boost w4 w3 w2 w1 w0
++     d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd 0 ctrl
 
 * ----------------------------------------------------------------------------
 * Power over the second and third 10-bit frames

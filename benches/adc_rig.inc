@@ -1,8 +1,8 @@
 * ============================================================================
 * adc_rig.inc  -  Steady supplies and clock of whole-ADC decks
 * ============================================================================
-* A deck that includes this sets the sources vin_s, rst_s and mode_s, and reads
-* the result from code and valid.
+* A deck that includes this sets the sources vin_s, rst_s, mode1_s and mode0_s,
+* and reads the result from code (or code12) and valid.
 
 .include $ROOT/benches/adc_dut.inc
 

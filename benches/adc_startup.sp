@@ -29,7 +29,8 @@ Vrst  rst_s  vdd_s 0
 * place the converter's own endpoint line. Each input arrives during the
 * conversion before.
 .param f0=1.625u f1='f0+16u' f2='f1+4u' f3='f2+16u'
-Vmode mode_s 0 pwl(0 0 {tramp} {vdd} 9u {vdd} 9.001u 0 {f1+2u} 0 {f1+2.001u} {vdd})
+Vmode1 mode1_s 0 0
+Vmode0 mode0_s 0 pwl(0 0 {tramp} {vdd} 9u {vdd} 9.001u 0 {f1+2u} 0 {f1+2.001u} {vdd})
 Vin   vin_s  0 pwl(0 {200.5*lsb} 12u {200.5*lsb} 12.001u {21.5*lsb5}
 + {f1+2.5u} {21.5*lsb5} {f1+2.501u} {1.0*lsb}
 + {f2+10u}  {1.0*lsb}   {f2+10.001u} {1023.0*lsb})

@@ -2,15 +2,15 @@
 * ctrl.inc  -  Co-simulated control logic with its bridges
 * ============================================================================
 
-.subckt ctrl clk rst_n mode dout track share clear cmp_en bias_en boost w4 w3 w2 w1 w0
-+ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd vss
+.subckt ctrl clk rst_n mode1 mode0 dout track share clear cmp_en bias_en boost w4 w3 w2 w1 w0
++ d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd vss
 
 * ----------------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------------
 * One threshold at vdd/2 with no unknown band. An unknown state on the clock
 * would reach Icarus as x, and 0->x and x->1 are both rising edges there.
-abridge_in [clk rst_n mode dout] [clk_d rst_d mode_d dout_d] ctrl_in
+abridge_in [clk rst_n mode1 mode0 dout] [clk_d rst_d mode1_d mode0_d dout_d] ctrl_in
 Cpin_dout dout vss 10f                                    $ estimate, route and logic input pin
 .model ctrl_in adc_bridge (in_low={vdd/2} in_high={vdd/2}
 +                          rise_delay=100p fall_delay=100p)
@@ -18,9 +18,9 @@ Cpin_dout dout vss 10f                                    $ estimate, route and 
 * ----------------------------------------------------------------------------
 * Logic
 * ----------------------------------------------------------------------------
-acosim [dout_d mode_d rst_d clk_d]
+acosim [dout_d mode1_d mode0_d rst_d clk_d]
 +      [track_d share_d clear_d cmp_en_d bias_en_d boost_d w4_d w3_d w2_d w1_d w0_d
-+       d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d valid_d] spidra_logic
++       d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d valid_d] spidra_logic
 .model spidra_logic d_cosim (simulation="ivlng"
 +                            sim_args=["$ROOT/build/rtl/spidra_cosim.vvp"])
 
@@ -31,8 +31,8 @@ abridge_out [track_d share_d clear_d cmp_en_d bias_en_d boost_d w4_d w3_d w2_d w
 +           [track_u share_u clear_u cmp_en_u bias_en_u boost_u w4_u w3_u w2_u w1_u w0_u] ctrl_unit
 .model ctrl_unit dac_bridge (out_low=0 out_high=1 out_undef=0.5
 +                            t_rise=1n t_fall=1n)
-abridge_data [d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d valid_d]
-+            [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid] ctrl_out
+abridge_data [d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d valid_d]
++            [d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid] ctrl_out
 .model ctrl_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2}
 +                           t_rise=1n t_fall=1n)
 

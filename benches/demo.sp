@@ -17,7 +17,8 @@ Spidra demo: four 10-bit conversions at the typical corner
 
 * controls
 Vrst  rst_s  0 pwl(0 0 300n 0 301n {vdd})
-Vmode mode_s 0 pwl(0 0 {t0+2u} 0 {t0+2.001u} {vdd})
+Vmode1 mode1_s 0 0
+Vmode0 mode0_s 0 pwl(0 0 {t0+2u} 0 {t0+2.001u} {vdd})
 
 * Each input arrives during the conversion before it.
 Vin vin_s 0 pwl(0 {in1}

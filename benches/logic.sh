@@ -19,8 +19,9 @@ run() {
     local top=$1 figure=$2
     local log="$out/$top.log"
 
-    if ! iverilog -g2012 -Wall -s "$top" -o "$out/$top.vvp" "$root/rtl/spidra_ctrl.sv" \
-            "$root/benches/logic/$top.sv" > "$out/$top.compile.log" 2>&1; then
+    if ! iverilog -g2012 -Wall -I "$root/benches/logic" -s "$top" -o "$out/$top.vvp" \
+            "$root/rtl/spidra_ctrl.sv" "$root/benches/logic/$top.sv" \
+            > "$out/$top.compile.log" 2>&1; then
         cat "$out/$top.compile.log" >&2
         echo "logic: compilation of $top failed" >&2
         exit 1

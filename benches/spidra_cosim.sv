@@ -5,19 +5,19 @@
 `timescale 1ns/1ps
 
 module spidra_cosim (
-    input  logic [3:0]  pins_in,
-    output logic [21:0] pins_out
+    input  logic [4:0]  pins_in,
+    output logic [23:0] pins_out
 );
 
-    logic       track, share, clear, cmp_en, bias_en, boost, valid;
-    logic [4:0] w;
-    logic [9:0] data;
+    logic        track, share, clear, cmp_en, bias_en, boost, valid;
+    logic [4:0]  w;
+    logic [11:0] data;
 
     spidra_ctrl ctrl (
         .clk     (pins_in[0]),
         .rst_n   (pins_in[1]),
-        .mode    (pins_in[2]),
-        .dout    (pins_in[3]),
+        .mode    (pins_in[3:2]),
+        .dout    (pins_in[4]),
         .track   (track),
         .share   (share),
         .clear   (clear),

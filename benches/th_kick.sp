@@ -18,7 +18,8 @@ Spidra th_kick: hold node at each decision, whole ADC
 
 * controls
 Vrst  rst_s  0 pwl(0 0 300n 0 301n {vdd})
-Vmode mode_s 0 pwl(0 0 {t0+2u} 0 {t0+2.001u} {vdd})
+Vmode1 mode1_s 0 0
+Vmode0 mode0_s 0 pwl(0 0 {t0+2u} 0 {t0+2.001u} {vdd})
 
 * input
 Vin vin_s 0 pwl(0 0

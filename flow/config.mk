@@ -14,6 +14,11 @@ export VERILOG_FILES      = $(FLOW_DIR)/../rtl/spidra_ctrl.sv
 export SDC_FILE           = $(FLOW_DIR)/spidra_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# Most registers are clocked through sg13g2_lgcp_1, which the platform
+# appends to the dont-use list after this file is read. The list is set here
+# with override, so that the platform's append is ignored.
+override export DONT_USE_CELLS = sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2
+
 # ----------------------------------------------------------------------------
 # Corners and repair
 # ----------------------------------------------------------------------------
@@ -36,9 +41,17 @@ export FASTROUTE_TCL      = $(FLOW_DIR)/fastroute.tcl
 # Clock tree
 # ----------------------------------------------------------------------------
 # The Liberty fanout limit of 8 holds on the clock nets too, at the leaves and
-# at the root.
+# at the root. At 4 MHz the skew between the gated branches and the root's
+# own sinks needs no delay buffers, and buf_4 trees took over a third of the
+# logic's power, so the tree is built of buf_1 with no latency balancing and
+# no dummy loads. CTS_ARGS replaces the flow's arguments, so it repeats them.
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
+export CTS_BUF_LIST       = sg13g2_buf_1
+export CTS_ARGS           = -sink_clustering_enable -repair_clock_nets \
+                            -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+                            -distance_between_buffers $(CTS_BUF_DISTANCE) \
+                            -buf_list $(CTS_BUF_LIST) -no_insertion_delay -dont_use_dummy_load
 
 # ----------------------------------------------------------------------------
 # Fill

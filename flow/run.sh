@@ -80,6 +80,10 @@ antennas=$(figure "$check/layout.txt" antenna_violations)
 core_area=$(figure "$check/layout.txt" core_area_um2)
 cells=$(figure "$check/layout.txt" cell_count)
 
+# The SAR, result and step registers are clocked through the library's gate
+# cell, instantiated by name in the RTL, so the routed netlist must hold it.
+clock_gates=$(grep -cE "^ *sg13g2_lgcp_1 " "$results/6_final.v" || true)
+
 # ----------------------------------------------------------------------------
 # Timing, one corner a session
 # ----------------------------------------------------------------------------
@@ -112,8 +116,8 @@ done
 # 10-bit conversions of fixed-seed inputs at code centres, with every pin's
 # activity read from the VCD. Power is taken at the typical corner (1.2 V, 25 C) with nominal
 # extraction. Zero delay leaves glitches out.
-iverilog -g2012 -o "$check/workload.vvp" "$flow/workload.sv" "$results/6_final.v" \
-    "$platform/verilog/sg13g2_stdcell.v" > "$check/workload.log" 2>&1 \
+iverilog -g2012 -I "$root/benches/logic" -o "$check/workload.vvp" "$flow/workload.sv" \
+    "$results/6_final.v" "$platform/verilog/sg13g2_stdcell.v" > "$check/workload.log" 2>&1 \
     || fail "workload did not compile, see $check/workload.log"
 vvp -n "$check/workload.vvp" +vcd="$check/workload.vcd" >> "$check/workload.log" 2>&1 \
     || fail "workload failed, see $check/workload.log"
@@ -139,3 +143,4 @@ echo "hold_slack_ns = $hold_slack"
 awk -v p="$power_w" 'BEGIN { printf "logic_power_uw = %.2f\n", p * 1e6 }'
 echo "core_area_um2 = $core_area"
 echo "cell_count = $cells"
+echo "clock_gates = $clock_gates"

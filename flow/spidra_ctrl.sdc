@@ -29,8 +29,8 @@ set_load 0.010 [all_outputs]
 set_input_delay -clock clk -clock_fall -max 75 [get_ports dout]
 set_input_delay -clock clk -clock_fall -min 0  [get_ports dout]
 
-set_input_delay -clock clk -max 50 [get_ports mode]
-set_input_delay -clock clk -min 0  [get_ports mode]
+set_input_delay -clock clk -max 50 [get_ports {mode[*]}]
+set_input_delay -clock clk -min 0  [get_ports {mode[*]}]
 
 # Reset is asserted asynchronously and released through the two-stage
 # synchroniser, so its path to the synchroniser keeps only a bound.

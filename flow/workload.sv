@@ -9,13 +9,13 @@ module workload;
     localparam real PERIOD = 250.0;
     localparam int  FRAMES = 32;
 
-    logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic       mode = 1'b1;
-    logic       dout = 1'b0;
-    logic       track, share, clear, cmp_en, bias_en, boost, valid;
-    logic [4:0] w;
-    logic [9:0] data;
+    logic        clk   = 1'b0;
+    logic        rst_n = 1'b0;
+    logic [1:0]  mode  = 2'b01;
+    logic        dout  = 1'b0;
+    logic        track, share, clear, cmp_en, bias_en, boost, valid;
+    logic [4:0]  w;
+    logic [11:0] data;
 
     spidra_ctrl dut (
         .clk     (clk),
@@ -35,35 +35,13 @@ module workload;
 
     always #(PERIOD / 2) clk = !clk;
 
-    // ------------------------------------------------------------------------
-    // Two-step DAC, hold and comparator (levels in units of Vref)
-    // ------------------------------------------------------------------------
-    real vin   = 0.0;
-    real vhold = 0.0;
-    real vdac  = 0.0;
-    real vct   = 0.0;
-
-    always @(negedge track) vhold = vin;
-
-    always @(negedge share) begin
-        vdac = 0.0;
-        if (clear) vct = 0.0;
-    end
-
-    always @(posedge share)
-        if (!track) begin
-            vdac = (w + vct) / 32.0;
-            vct  = vdac;
-        end
-
-    always @(negedge clk)
-        if (cmp_en) dout <= #20 (vhold > vdac);
+    `include "spidra_converter.svh"
 
     // ------------------------------------------------------------------------
     // Conversions at code centres
     // ------------------------------------------------------------------------
     // The input is set at valid, held through the next frame's track phase
-    // and converted in that frame.
+    // and converted in that frame. A 10-bit code reads on data[11:2].
     integer seed = 7;
     int     code_in;
     int     frames = 0;
@@ -79,9 +57,9 @@ module workload;
         if (valid) begin
             #1;
             frames++;
-            if (data !== 10'(code_in)) begin
+            if (data !== {10'(code_in), 2'b00}) begin
                 wrong++;
-                $display("wrong code %0d, expected %0d", data, code_in);
+                $display("wrong code %0d, expected %0d", data >> 2, code_in);
             end
             next_input();
         end

@@ -9,18 +9,26 @@ module tb_spidra_ctrl;
     localparam real PERIOD        = 250.0;
     localparam int  RESULT_CLOCKS = 140;
     localparam int  FRAME_LIMIT   = 128;
+    localparam int  STEP_LIMIT    = 48;
 
-    logic       clk   = 1'b0;
-    logic       rst_n = 1'b1;
-    logic       mode  = 1'b1;
-    logic       dout  = 1'b0;
-    logic       track, share, clear, cmp_en, bias_en, boost, valid;
-    logic [4:0] w;
-    logic [9:0] data;
+    localparam logic [1:0] MODE_5        = 2'b00;
+    localparam logic [1:0] MODE_10       = 2'b01;
+    localparam logic [1:0] MODE_12       = 2'b10;
+    localparam logic [1:0] MODE_RESERVED = 2'b11;
+
+    logic        clk   = 1'b0;
+    logic        rst_n = 1'b1;
+    logic [1:0]  mode  = MODE_10;
+    logic        dout  = 1'b0;
+    logic        track, share, clear, cmp_en, bias_en, boost, valid;
+    logic [4:0]  w;
+    logic [11:0] data;
 
     spidra_ctrl dut (.*);
 
     always #(PERIOD / 2) clk = !clk;
+
+    `include "spidra_converter.svh"
 
     int checks   = 0;
     int failures = 0;
@@ -34,61 +42,47 @@ module tb_spidra_ctrl;
     endfunction
 
     // ------------------------------------------------------------------------
-    // Behavioural DAC, hold and comparator
+    // Frame shapes by mode
     // ------------------------------------------------------------------------
-    // Levels are in units of Vref. A step grounds vdac, and Ct too when clear
-    // is high, then shares the word and Ct's charge over the 32 units.
-    function automatic real step_level(input int word, input real held);
-        return (word + held) / 32.0;
+    function automatic logic [1:0] kind_of(input logic [1:0] code);
+        return (code == MODE_RESERVED) ? MODE_10 : code;
     endfunction
 
-    real vin   = 0.0;
-    real vhold = 0.0;
-    real vdac  = 0.0;
-    real vct   = 0.0;
-
-    always @(negedge track) vhold = vin;
-
-    always @(negedge share) begin
-        vdac = 0.0;
-        if (clear) vct = 0.0;
-    end
-
-    // The plates move after the non-overlap delay, so the word is read 2 ns
-    // after share rises and never races the logic's own update of w.
-    always @(posedge share)
-        if (!track) begin
-            #2;
-            vdac = step_level(w, vct);
-            vct  = vdac;
-        end
-
-    always @(negedge clk)
-        if (cmp_en) dout <= #20 (vhold > vdac);
-
-    // ------------------------------------------------------------------------
-    // Reference search on the same levels
-    // ------------------------------------------------------------------------
-    real reference_levels [10];
-
-    function automatic real trial_level(input logic [9:0] trial, input bit wide);
-        if (wide) return step_level(trial[9:5], step_level(trial[4:0], 0.0));
-        return step_level(trial[9:5], 0.0);
+    function automatic string name_of(input logic [1:0] kind);
+        case (kind)
+            MODE_5:  return "5-bit";
+            MODE_12: return "12-bit";
+            default: return "10-bit";
+        endcase
     endfunction
 
-    function automatic logic [9:0] reference_code(input real v, input bit wide);
-        logic [9:0] code;
-        logic [9:0] trial;
-        int         index;
-        code  = 10'd0;
-        index = 0;
-        for (int b = 9; b >= (wide ? 0 : 5); b--) begin
-            trial = code | (10'd1 << b);
-            reference_levels[index] = trial_level(trial, wide);
-            if (v > reference_levels[index]) code = trial;
-            index++;
-        end
-        return code;
+    function automatic int track_clocks_of(input logic [1:0] kind);
+        case (kind)
+            MODE_5:  return 5;
+            MODE_12: return 17;
+            default: return 23;
+        endcase
+    endfunction
+
+    function automatic int steps_per_trial(input logic [1:0] kind);
+        case (kind)
+            MODE_5:  return 1;
+            MODE_12: return 3;
+            default: return 2;
+        endcase
+    endfunction
+
+    // two clocks around the sample, and both clocks of every compared step
+    function automatic int tail_clocks_of(input logic [1:0] kind);
+        return 2 + 2 * trial_count(kind);
+    endfunction
+
+    function automatic real centre(input int code, input int bits);
+        return (code + 0.5) / real'(1 << bits);
+    endfunction
+
+    function automatic logic [11:0] justified(input int code, input int bits);
+        return 12'(code << (12 - bits));
     endfunction
 
     // ------------------------------------------------------------------------
@@ -156,7 +150,7 @@ module tb_spidra_ctrl;
     // every share clock with cmp_en and the reset clock before it. A clock is
     // judged one clock later, once its successor is known, and clocks next to
     // a reset assertion are left to the reset checks because the reset moves
-    // track between edges.
+    // track between edges. boost may be high only with bias_en.
     int tail_errors    = 0;
     int boost_errors   = 0;
     int tail_history   = 0;
@@ -183,9 +177,9 @@ module tb_spidra_ctrl;
         bit wanted;
         #1;
         if (reset_seen) begin
-            if (boost !== 1'b0) begin
+            if (boost !== 1'b0 && bias_en !== 1'b1) begin
                 if (boost_errors == 0)
-                    $display("FAIL %0t: boost %b in the 10-bit or 5-bit mode", $realtime, boost);
+                    $display("FAIL %0t: boost %b with bias_en %b", $realtime, boost, bias_en);
                 boost_errors++;
             end
 
@@ -212,33 +206,54 @@ module tb_spidra_ctrl;
     end
 
     // ------------------------------------------------------------------------
+    // Mode taken at each frame start
+    // ------------------------------------------------------------------------
+    // A frame starting at a rising edge takes the mode sampled at the two
+    // edges before it when both samples agree, and otherwise keeps the mode
+    // of the frame before. The frame after a reset falls back to 10-bit.
+    logic [1:0] mode_seen [2] = '{MODE_10, MODE_10};
+    logic [1:0] frame_mode    = MODE_10;
+    logic [1:0] kind_at_edge  = MODE_10;
+
+    always @(posedge clk) begin
+        if (mode_seen[0] === mode_seen[1])
+            kind_at_edge = kind_of(mode_seen[0]);
+        else
+            kind_at_edge = frame_mode;
+        mode_seen[1] = mode_seen[0];
+        mode_seen[0] = mode;
+    end
+
+    // ------------------------------------------------------------------------
     // Frame monitor
     // ------------------------------------------------------------------------
-    int         clock_index     = 0;
-    int         track_fall      = -10;
-    bit         previous_track  = 1'b1;
-    bit         previous_share  = 1'b1;
-    bit         previous_valid  = 1'b0;
-    bit         frame_mode      = 1'b1;
-    bit         after_reset     = 1'b1;
-    int         frames          = 0;
+    int  clock_index     = 0;
+    int  track_fall      = -10;
+    bit  previous_track  = 1'b1;
+    bit  previous_share  = 1'b1;
+    bit  previous_valid  = 1'b0;
+    bit  after_reset     = 1'b1;
+    int  release_edges   = 0;
+    int  frames          = 0;
+    int  frames_of [4]   = '{0, 0, 0, 0};
 
-    int         track_clocks;
-    int         frame_clocks;
-    int         sample_clock;
-    bit         tail_bits [FRAME_LIMIT];
-    int         tail_frames [2] = '{0, 0};
-    int         steps;
-    int         strobes;
-    bit         first_step_ok;
-    bit         step_clear [20];
-    real        strobe_levels [10];
+    int  track_clocks;
+    int  frame_clocks;
+    int  sample_clock;
+    bit  tail_bits [FRAME_LIMIT];
+    bit  boost_bits [FRAME_LIMIT];
+    int  tail_frames [4] = '{0, 0, 0, 0};
+    int  steps;
+    bit  first_step_ok;
+    bit  step_clear [STEP_LIMIT];
 
     // last finished frame, for the stimulus
-    bit         last_mode;
+    logic [1:0] last_mode;
     int         last_track_clocks;
     int         last_tail_clocks;
     int         last_steps;
+    int         last_strobes;
+    real        last_input;
 
     task automatic clear_frame();
         track_clocks  = 0;
@@ -259,49 +274,44 @@ module tb_spidra_ctrl;
         previous_track = 1'b1;
         previous_share = 1'b1;
         previous_valid = 1'b0;
+        frame_mode     = MODE_10;
         clear_frame();
     end
 
-    always @(posedge rst_n) frame_mode = mode;
-
-    always @(negedge clk)
-        if (rst_n && cmp_en) begin
-            if (strobes < 10) strobe_levels[strobes] = vdac;
-            strobes++;
-        end
+    always @(posedge rst_n) release_edges = 0;
 
     function automatic void check_frame();
-        logic [9:0] expected;
-        int         bits;
-        int         track_wanted;
-        bit         levels_ok;
-        bit         clears_ok;
-        bit         tail_wanted;
-        int         tail_wrong;
-        int         tail_clocks;
-        int         first_wrong;
-        int         offset;
-        string      name;
+        logic [11:0] expected;
+        int          trials;
+        int          per_trial;
+        int          track_wanted;
+        int          steps_wanted;
+        bit          levels_ok;
+        bit          clears_ok;
+        bit          tail_wanted;
+        int          tail_wrong;
+        int          boost_wrong;
+        int          tail_clocks;
+        int          first_wrong;
+        int          offset;
+        string       name;
 
-        bits         = frame_mode ? 10 : 5;
-        track_wanted = frame_mode ? 23 : 5;
-        name         = frame_mode ? "10-bit" : "5-bit";
-        expected     = reference_code(vhold, frame_mode);
+        trials       = trial_count(frame_mode);
+        per_trial    = steps_per_trial(frame_mode);
+        track_wanted = track_clocks_of(frame_mode);
+        steps_wanted = trials * per_trial;
+        name         = name_of(frame_mode);
+        expected     = reference_code(frame_mode);
 
         check(data === expected,
-              $sformatf("%s code %0d, expected %0d (vhold %.6f Vref)", name,
-                        frame_mode ? data : data >> 5,
-                        frame_mode ? expected : expected >> 5, vhold));
-        if (!frame_mode)
-            check(data[4:0] === 5'd0, $sformatf("5-bit result with data[4:0] %b", data[4:0]));
-
-        check(steps == (frame_mode ? 20 : 5),
-              $sformatf("%0d steps in a %s frame", steps, name));
-        check(strobes == bits, $sformatf("%0d strobes in a %s frame", strobes, name));
+              $sformatf("%s result %0d, expected %0d (vhold %.6f Vref)", name, data, expected,
+                        vhold));
+        check(steps == steps_wanted, $sformatf("%0d steps in a %s frame", steps, name));
+        check(strobes == trials, $sformatf("%0d strobes in a %s frame", strobes, name));
 
         // Every compared level is the trial level of the reference search.
-        levels_ok = (strobes == bits);
-        for (int i = 0; i < bits && i < strobes && i < 10; i++)
+        levels_ok = (strobes == trials);
+        for (int i = 0; i < trials && i < strobes && i < STROBE_LIMIT; i++)
             if (strobe_levels[i] != reference_levels[i]) begin
                 if (levels_ok)
                     $display("FAIL %0t: trial %0d compared %.6f Vref, reference %.6f Vref",
@@ -310,28 +320,28 @@ module tb_spidra_ctrl;
             end
         check(levels_ok, $sformatf("trial levels of a %s frame", name));
 
-        // Ct is cleared in the first step of a 10-bit trial and shared in the
-        // second, and cleared in every 5-bit step.
+        // Ct is cleared in the first step of every trial and shared in the
+        // others.
         clears_ok = 1'b1;
-        for (int i = 0; i < steps && i < 20; i++)
-            if (step_clear[i] !== (frame_mode ? !i[0] : 1'b1)) clears_ok = 1'b0;
+        for (int i = 0; i < steps && i < STEP_LIMIT; i++)
+            if (step_clear[i] !== (i % per_trial == 0)) clears_ok = 1'b0;
         check(clears_ok, $sformatf("clear pattern of a %s frame", name));
 
         check(first_step_ok, "track falls one clock before the first reset clock");
 
         // The tail is on in the clock before the sample and in the sample
-        // clock, then in clocks 3 and 4 of every four after the sample in a
-        // 10-bit frame (the second step of each trial) and in every step clock
-        // of a 5-bit frame.
+        // clock, then in both clocks of the last step of every trial. boost
+        // follows it in a 12-bit frame and is low otherwise.
         tail_wrong  = 0;
+        boost_wrong = 0;
         tail_clocks = 0;
         first_wrong = -1;
         for (int i = 0; i < frame_clocks && i < FRAME_LIMIT; i++) begin
             offset = i - sample_clock;
             if (offset == -1 || offset == 0)
                 tail_wanted = 1'b1;
-            else if (offset > 0 && offset <= (frame_mode ? 40 : 10))
-                tail_wanted = !frame_mode || offset % 4 == 3 || offset % 4 == 0;
+            else if (offset > 0 && offset <= 2 * steps_wanted)
+                tail_wanted = ((offset - 1) / 2) % per_trial == per_trial - 1;
             else
                 tail_wanted = 1'b0;
             if (tail_bits[i]) tail_clocks++;
@@ -339,14 +349,17 @@ module tb_spidra_ctrl;
                 if (first_wrong < 0) first_wrong = offset;
                 tail_wrong++;
             end
+            if (boost_bits[i] != (tail_wanted && frame_mode == MODE_12)) boost_wrong++;
         end
         if (tail_wrong != 0)
             $display("FAIL %0t: bias_en wrong in %0d clocks of a %s frame, first at sample %+0d",
                      $realtime, tail_wrong, name, first_wrong);
         check(sample_clock > 0 && frame_clocks <= FRAME_LIMIT && tail_wrong == 0,
               $sformatf("bias_en timing of a %s frame", name));
-        check(tail_clocks == (frame_mode ? 22 : 12),
+        check(tail_clocks == tail_clocks_of(frame_mode),
               $sformatf("%0d tail clocks in a %s frame", tail_clocks, name));
+        check(boost_wrong == 0,
+              $sformatf("boost wrong in %0d clocks of a %s frame", boost_wrong, name));
         tail_frames[frame_mode]++;
 
         // The release passes a two-stage synchronizer ahead of the frame.
@@ -358,16 +371,20 @@ module tb_spidra_ctrl;
             check(track_clocks == track_wanted,
                   $sformatf("%0d track clocks in a %s frame", track_clocks, name));
 
+        frames_of[frame_mode]++;
         last_mode         = frame_mode;
         last_track_clocks = track_clocks;
         last_tail_clocks  = tail_clocks;
         last_steps        = steps;
+        last_strobes      = strobes;
+        last_input        = strobe_inputs[trials - 1];
     endfunction
 
     always @(posedge clk) begin
         #1;
         clock_index++;
         if (rst_n) begin
+            release_edges++;
             if (previous_valid)
                 check(!valid, "valid lasts one clock");
 
@@ -377,20 +394,24 @@ module tb_spidra_ctrl;
                 clear_frame();
             end
 
-            if (track && !previous_track) begin
-                frame_mode  = mode;
-                after_reset = 1'b0;
+            // The first frame after a release starts at the third rising edge.
+            if ((track && !previous_track) || (after_reset && release_edges == 3)) begin
+                frame_mode = kind_at_edge;
+                if (track && !previous_track) after_reset = 1'b0;
             end
             if (track) track_clocks++;
             if (!track && previous_track) begin
                 track_fall   = clock_index;
                 sample_clock = frame_clocks;
             end
-            if (frame_clocks < FRAME_LIMIT) tail_bits[frame_clocks] = bias_en;
+            if (frame_clocks < FRAME_LIMIT) begin
+                tail_bits[frame_clocks]  = bias_en;
+                boost_bits[frame_clocks] = boost;
+            end
             frame_clocks++;
             if (!share && previous_share) begin
                 if (steps == 0) first_step_ok = (clock_index == track_fall + 1);
-                if (steps < 20) step_clear[steps] = clear;
+                if (steps < STEP_LIMIT) step_clear[steps] = clear;
                 steps++;
             end
         end
@@ -403,7 +424,8 @@ module tb_spidra_ctrl;
     // Stimulus helpers
     // ------------------------------------------------------------------------
     // Every helper returns 2 ns after a rising edge, and a new input is
-    // applied there, early in the frame's tracking.
+    // applied there, early in the frame's tracking. Rising edge k of the
+    // frame then comes k clocks minus 2 ns later.
     task automatic await_result(input string when);
         bit seen;
         seen = 1'b0;
@@ -420,10 +442,23 @@ module tb_spidra_ctrl;
         await_result($sformatf("of input %.6f Vref", v));
     endtask
 
-    task automatic convert_to(input real v, input logic [9:0] code);
+    task automatic convert_to(input real v, input logic [11:0] code);
         convert(v);
         check(data === code, $sformatf("input %.6f Vref gave %0d, expected %0d", v, data, code));
     endtask
+
+    // waits from a helper's return until the given time around rising edge k
+    task automatic to_edge(input int k, input real offset);
+        #(k * PERIOD - 2.0 + offset);
+    endtask
+
+    function automatic int last_clock_of(input logic [1:0] kind);
+        case (kind)
+            MODE_5:  return 15;
+            MODE_12: return 95;
+            default: return 63;
+        endcase
+    endfunction
 
     task automatic expect_tail_off(input string when);
         check(bias_en === 1'b0 && boost === 1'b0,
@@ -456,14 +491,110 @@ module tb_spidra_ctrl;
         convert(v);
         check(frames == frames_before + 1,
               $sformatf("no result from a frame reset at clock %0d", clock));
-        check(last_tail_clocks == (mode ? 22 : 12),
-              $sformatf("%0d tail clocks in the first frame after a reset at clock %0d",
-                        last_tail_clocks, clock));
+        check(last_mode == kind_of(mode) &&
+              last_tail_clocks == tail_clocks_of(kind_of(mode)),
+              $sformatf("%s frame with %0d tail clocks after a reset at clock %0d",
+                        name_of(last_mode), last_tail_clocks, clock));
     endtask
 
-    int centres [16] = '{0, 1, 15, 16, 31, 32, 33, 63, 64, 255, 511, 512, 513, 992, 1022, 1023};
-    int wide_resets [12] = '{0, 5, 21, 22, 23, 24, 25, 26, 27, 40, 62, 63};
+    // Changes the mode inside a frame: that frame keeps its mode and the
+    // next one takes the new mode.
+    task automatic change_inside(input logic [1:0] from, input logic [1:0] to, input real v);
+        string change;
+        change = $sformatf("%b to %b", from, to);
+        mode = from;
+        convert(0.5);
+        convert(0.5);
+        vin = v;
+        #(9 * PERIOD);
+        mode = to;
+        await_result($sformatf("after a change from %s", change));
+        check(last_mode == kind_of(from),
+              $sformatf("a frame finishes as %s after a change from %s inside it",
+                        name_of(last_mode), change));
+        convert(1.0 - v);
+        check(last_mode == kind_of(to) &&
+              last_track_clocks == track_clocks_of(kind_of(to)) &&
+              last_steps == trial_count(kind_of(to)) * steps_per_trial(kind_of(to)) &&
+              last_tail_clocks == tail_clocks_of(kind_of(to)),
+              $sformatf("%s frame with %0d track clocks, %0d steps and %0d tail clocks after %s",
+                        name_of(last_mode), last_track_clocks, last_steps, last_tail_clocks,
+                        change));
+    endtask
+
+    // Changes the mode at the given time around rising edge k of a frame
+    // and checks which of the next two frames takes it.
+    task automatic change_near_end(input logic [1:0] from, input logic [1:0] to, input int k,
+                                   input real offset, input bit taken);
+        string change;
+        change = $sformatf("%b to %b at edge %0d%+.0f ns", from, to, k, offset);
+        mode = from;
+        convert(0.3);
+        convert(0.3);
+        to_edge(k, offset);
+        mode = to;
+        await_result($sformatf("after a change from %s", change));
+        check(last_mode == kind_of(from),
+              $sformatf("a frame finishes as %s after a change from %s", name_of(last_mode),
+                        change));
+        convert(0.7);
+        check(last_mode == (taken ? kind_of(to) : kind_of(from)),
+              $sformatf("next frame %s after a change from %s", name_of(last_mode), change));
+        convert(0.2);
+        check(last_mode == kind_of(to),
+              $sformatf("second frame %s after a change from %s", name_of(last_mode), change));
+    endtask
+
+    // Moves from one mode to another through a passing code, held from lead
+    // ns before to lag ns after rising edge k of a frame, as when the two
+    // bits change at different times.
+    task automatic change_apart(input logic [1:0] from, input logic [1:0] between,
+                                input logic [1:0] to, input int k, input real lead,
+                                input real lag);
+        string change;
+        change = $sformatf("%b to %b through %b at edge %0d", from, to, between, k);
+        mode = from;
+        convert(0.4);
+        convert(0.4);
+        to_edge(k, -lead);
+        mode = between;
+        #(lead + lag);
+        mode = to;
+        await_result($sformatf("after a change from %s", change));
+        check(last_mode == kind_of(from),
+              $sformatf("a frame finishes as %s after a change from %s", name_of(last_mode),
+                        change));
+        convert(0.6);
+        check(last_mode == kind_of(from) || last_mode == kind_of(to),
+              $sformatf("next frame %s after a change from %s", name_of(last_mode), change));
+        convert(0.35);
+        check(last_mode == kind_of(to),
+              $sformatf("second frame %s after a change from %s", name_of(last_mode), change));
+    endtask
+
+    // Converts with the hold node drifting by the given number of 12-bit LSB
+    // over the 18 us from the first strobe to the last, and checks the code
+    // against the input at the last strobe.
+    task automatic convert_drifting(input real start, input real lsb_moved,
+                                    input logic [11:0] code);
+        drift = lsb_moved / 4096.0 / 18000.0;
+        convert(start / 4096.0);
+        check(data === code && last_strobes == 13 &&
+              data === 12'(int'($floor(last_input * 4096.0))),
+              $sformatf("input %.3f LSB drifting to %.3f LSB gave %0d, expected %0d",
+                        start, last_input * 4096.0, data, code));
+        drift = 0.0;
+    endtask
+
+    int     centres_10 [16] = '{0, 1, 15, 16, 31, 32, 33, 63, 64, 255, 511, 512, 513, 992,
+                                1022, 1023};
+    int     centres_12 [20] = '{0, 1, 2, 3, 4, 7, 8, 31, 127, 128, 1023, 1024, 2046, 2047,
+                                2048, 2049, 4092, 4093, 4094, 4095};
+    int     resets_10 [12]  = '{0, 5, 21, 22, 23, 24, 25, 26, 27, 40, 62, 63};
+    int     resets_12 [16]  = '{0, 5, 15, 16, 17, 18, 19, 20, 22, 23, 24, 41, 60, 77, 94, 95};
+    logic [1:0] codes [4]   = '{MODE_5, MODE_10, MODE_12, MODE_RESERVED};
     integer seed = 11;
+    int     narrow_before;
 
     // ------------------------------------------------------------------------
     // Test sequence
@@ -480,113 +611,154 @@ module tb_spidra_ctrl;
         rst_n = 1'b1;
 
         // 10-bit codes
-        foreach (centres[i]) convert_to((centres[i] + 0.5) / 1024.0, 10'(centres[i]));
-        for (int i = 0; i < 16; i++) convert(($unsigned($random(seed)) % 1024 + 0.5) / 1024.0);
+        foreach (centres_10[i]) convert_to(centre(centres_10[i], 10), justified(centres_10[i], 10));
+        for (int i = 0; i < 16; i++) convert(centre($unsigned($random(seed)) % 1024, 10));
         convert(1.0 / 1024.0);
         convert(512.0 / 1024.0);
         convert(1023.0 / 1024.0);
 
-        // 5-bit codes, the first frame after the change still 10-bit
-        mode = 1'b0;
-        convert_to(0.3, 10'd307);
-        check(last_mode == 1'b1 && last_track_clocks == 23,
+        // 12-bit codes, the first frame after the change still 10-bit
+        mode = MODE_12;
+        convert_to(0.3, justified(307, 10));
+        check(last_mode == MODE_10 && last_track_clocks == 23,
               "a mode change at the start of a frame waits for the next frame");
-        for (int k = 0; k < 32; k++) convert_to((k + 0.5) / 32.0, 10'(k << 5));
+        foreach (centres_12[i]) convert_to(centre(centres_12[i], 12), justified(centres_12[i], 12));
+        for (int i = 0; i < 16; i++) convert(centre($unsigned($random(seed)) % 4096, 12));
+        convert(1.0 / 4096.0);
+        convert(128.0 / 4096.0);
+        convert(2048.0 / 4096.0);
+        convert(4095.0 / 4096.0);
+
+        // The hold node drifts up through the conversion, so the MSB is
+        // rejected and the input ends above 2048 (or 1024), which only the
+        // second weight-4 trial can reach.
+        convert_drifting(2047.7, 1.3, 12'd2049);
+        convert_drifting(1023.7, 1.3, 12'd1025);
+
+        // over-range, 12-bit
+        convert_to(-0.2, 12'd0);
+        convert_to(1.3, 12'd4095);
+        convert_to(0.0, 12'd0);
+        convert_to(1.0, 12'd4095);
+        convert_to(-1.0e-6, 12'd0);
+        convert_to(centre(4095, 12), 12'd4095);
+
+        // 5-bit codes
+        mode = MODE_5;
+        convert(0.5);
+        for (int k = 0; k < 32; k++) convert_to(centre(k, 5), justified(k, 5));
         for (int k = 0; k < 16; k++) convert((k[0] ? 31 - k / 2 : k / 2) / 32.0 + 0.01);
         convert(16.0 / 32.0);
 
-        // mode change inside a 5-bit frame
-        vin = 0.7;
-        #(7 * PERIOD);
-        mode = 1'b1;
-        await_result("after a change to 10-bit mode");
-        check(last_mode == 1'b0 && data === 10'(22 << 5),
-              "a 5-bit frame finishes in 5-bit mode after a change to 10-bit mode");
-        convert_to((700 + 0.5) / 1024.0, 10'd700);
-        check(last_mode == 1'b1 && last_track_clocks == 23 && last_steps == 20,
-              $sformatf("%0d track clocks and %0d steps after a change to 10-bit mode",
-                        last_track_clocks, last_steps));
-        check(last_tail_clocks == 22,
-              $sformatf("%0d tail clocks after a change to 10-bit mode", last_tail_clocks));
-
-        // mode change inside a 10-bit frame
-        vin = (300 + 0.5) / 1024.0;
-        #(30 * PERIOD);
-        mode = 1'b0;
-        await_result("after a change to 5-bit mode");
-        check(last_mode == 1'b1 && data === 10'd300,
-              "a 10-bit frame finishes in 10-bit mode after a change to 5-bit mode");
-        convert_to((9 + 0.5) / 32.0, 10'(9 << 5));
-        check(last_mode == 1'b0 && last_track_clocks == 5 && last_steps == 5,
-              $sformatf("%0d track clocks and %0d steps after a change to 5-bit mode",
-                        last_track_clocks, last_steps));
-        check(last_tail_clocks == 12,
-              $sformatf("%0d tail clocks after a change to 5-bit mode", last_tail_clocks));
-
-        // mode change in the last clock of a frame, both ways
-        vin = 0.4;
-        #(15 * PERIOD + PERIOD - 12.0);
-        mode = 1'b1;
-        await_result("after a change in the last clock of a 5-bit frame");
-        check(last_mode == 1'b0, "a 5-bit frame keeps its mode through its last clock");
-        convert(0.6);
-        check(last_mode == 1'b1 && last_track_clocks == 23,
-              "a change in the last clock of a 5-bit frame sets the next frame");
-        vin = 0.45;
-        #(63 * PERIOD + PERIOD - 12.0);
-        mode = 1'b0;
-        await_result("after a change in the last clock of a 10-bit frame");
-        check(last_mode == 1'b1, "a 10-bit frame keeps its mode through its last clock");
-        convert(0.55);
-        check(last_mode == 1'b0 && last_track_clocks == 5,
-              "a change in the last clock of a 10-bit frame sets the next frame");
-
-        // over-range, both modes
-        convert_to(-0.2, 10'd0);
-        convert_to(1.3, 10'(31 << 5));
-        convert_to(0.0, 10'd0);
-        convert_to(1.0, 10'(31 << 5));
-        mode = 1'b1;
+        // over-range, 5-bit and 10-bit
+        convert_to(-0.2, 12'd0);
+        convert_to(1.3, justified(31, 5));
+        convert_to(0.0, 12'd0);
+        convert_to(1.0, justified(31, 5));
+        mode = MODE_10;
         convert(0.2);
-        convert_to(-0.2, 10'd0);
-        convert_to(1.3, 10'd1023);
-        convert_to(-1.0e-6, 10'd0);
-        convert_to(1.0, 10'd1023);
+        convert_to(-0.2, 12'd0);
+        convert_to(1.3, justified(1023, 10));
+        convert_to(-1.0e-6, 12'd0);
+        convert_to(1.0, justified(1023, 10));
+
+        // The reserved code converts as 10-bit, and a change between it and
+        // 01 leaves the frames as they are.
+        mode = MODE_RESERVED;
+        convert(0.5);
+        foreach (centres_10[i])
+            if (i % 4 == 1) convert_to(centre(centres_10[i], 10), justified(centres_10[i], 10));
+        check(last_mode == MODE_10 && last_track_clocks == 23 && last_steps == 20,
+              "the reserved mode converts as 10-bit");
+
+        // every mode change inside a frame
+        foreach (codes[i])
+            foreach (codes[j])
+                if (i != j) change_inside(codes[i], codes[j], 0.1 + 0.05 * (4 * i + j));
+
+        // Changes near the end of a frame: a new mode needs the samples at
+        // the two edges before the frame start.
+        foreach (codes[i])
+            foreach (codes[j])
+                if (kind_of(codes[i]) != kind_of(codes[j])) begin
+                    change_near_end(codes[i], codes[j], last_clock_of(kind_of(codes[i])) - 1,
+                                    -10.0, 1'b1);
+                    change_near_end(codes[i], codes[j], last_clock_of(kind_of(codes[i])) - 1,
+                                    10.0, 1'b0);
+                    change_near_end(codes[i], codes[j], last_clock_of(kind_of(codes[i])) + 1,
+                                    -10.0, 1'b0);
+                end
+
+        // 01 to 10 and back with the bits a little apart, through 00 and
+        // through 11, at every edge near the frame start: no 5-bit frame.
+        narrow_before = frames_of[MODE_5];
+        for (int k = 60; k <= 65; k++) begin
+            change_apart(MODE_10, MODE_5, MODE_12, k, 60.0, 60.0);
+            change_apart(MODE_10, MODE_RESERVED, MODE_12, k, 60.0, 60.0);
+            change_apart(MODE_10, MODE_5, MODE_12, k, 200.0, 40.0);
+        end
+        for (int k = 92; k <= 97; k++) begin
+            change_apart(MODE_12, MODE_5, MODE_10, k, 60.0, 60.0);
+            change_apart(MODE_12, MODE_RESERVED, MODE_10, k, 60.0, 60.0);
+            change_apart(MODE_12, MODE_5, MODE_10, k, 40.0, 200.0);
+        end
+        check(frames_of[MODE_5] == narrow_before,
+              $sformatf("%0d 5-bit frames in changes between 01 and 10",
+                        frames_of[MODE_5] - narrow_before));
 
         // reset at every clock of a 5-bit frame
-        mode = 1'b0;
+        mode = MODE_5;
         convert(0.5);
         convert(0.5);
         for (int clock = 0; clock < 16; clock++)
             reset_in_frame(clock, clock[0] ? 190.0 : 60.0, 2 * PERIOD, (clock + 8.5) / 32.0);
 
         // reset at chosen clocks of a 10-bit frame
-        mode = 1'b1;
+        mode = MODE_10;
         convert(0.5);
         convert(0.5);
-        foreach (wide_resets[i])
-            reset_in_frame(wide_resets[i], i[0] ? 190.0 : 60.0, 3 * PERIOD,
-                           (wide_resets[i] * 13 + 100.5) / 1024.0);
+        foreach (resets_10[i])
+            reset_in_frame(resets_10[i], i[0] ? 190.0 : 60.0, 3 * PERIOD,
+                           (resets_10[i] * 13 + 100.5) / 1024.0);
+
+        // reset at chosen clocks of a 12-bit frame
+        mode = MODE_12;
+        convert(0.5);
+        convert(0.5);
+        foreach (resets_12[i])
+            reset_in_frame(resets_12[i], i[0] ? 190.0 : 60.0, 3 * PERIOD,
+                           (resets_12[i] * 41 + 200.5) / 4096.0);
 
         // short reset pulses, and a mode change inside a reset
         reset_in_frame(30, 140.0, 50.0, 0.33);
-        mode = 1'b0;
+        mode = MODE_5;
         convert(0.5);
         reset_in_frame(7, 10.0, 50.0, 0.66);
-        mode = 1'b1;
+        mode = MODE_10;
         convert(0.5);
         vin = 0.125;
         #(40 * PERIOD);
         rst_n = 1'b0;
         #(2 * PERIOD);
-        mode = 1'b0;
+        mode = MODE_5;
         #(2 * PERIOD);
         rst_n = 1'b1;
-        convert_to(0.8, 10'(25 << 5));
-        check(last_mode == 1'b0, "a mode change during reset sets the first frame");
+        convert_to(0.8, justified(25, 5));
+        check(last_mode == MODE_5, "a mode change during reset sets the first frame");
         check(last_tail_clocks == 12,
               $sformatf("%0d tail clocks in the first 5-bit frame after reset", last_tail_clocks));
-        convert_to(0.8, 10'(25 << 5));
+        convert_to(0.8, justified(25, 5));
+        vin = 0.125;
+        #(5 * PERIOD);
+        rst_n = 1'b0;
+        #(2 * PERIOD);
+        mode = MODE_12;
+        #(2 * PERIOD);
+        rst_n = 1'b1;
+        convert_to(centre(3000, 12), 12'd3000);
+        check(last_mode == MODE_12 && last_tail_clocks == 28,
+              $sformatf("%s frame with %0d tail clocks first after a reset into 12-bit mode",
+                        name_of(last_mode), last_tail_clocks));
 
         // rule summaries
         check(word_errors == 0,
@@ -599,10 +771,11 @@ module tb_spidra_ctrl;
         check(strobe_errors == 0, $sformatf("%0d strobes in a reset clock", strobe_errors));
         check(tail_errors == 0 && tail_judged > clock_index / 2,
               $sformatf("%0d wrong clocks of bias_en in %0d judged", tail_errors, tail_judged));
-        check(boost_errors == 0, $sformatf("%0d clocks with boost high", boost_errors));
-        check(tail_frames[0] > 0 && tail_frames[1] > 0,
-              $sformatf("tail timing judged in %0d 5-bit and %0d 10-bit frames",
-                        tail_frames[0], tail_frames[1]));
+        check(boost_errors == 0, $sformatf("%0d clocks with boost high and bias_en low",
+                                           boost_errors));
+        check(tail_frames[MODE_5] > 0 && tail_frames[MODE_10] > 0 && tail_frames[MODE_12] > 0,
+              $sformatf("tail timing judged in %0d 5-bit, %0d 10-bit and %0d 12-bit frames",
+                        tail_frames[MODE_5], tail_frames[MODE_10], tail_frames[MODE_12]));
         check(unknown_clocks == 0,
               $sformatf("%0d clock edges with an unknown output after reset", unknown_clocks));
 
@@ -613,7 +786,7 @@ module tb_spidra_ctrl;
 
     // hang guard
     initial begin
-        #(50.0e6);
+        #(200.0e6);
         $fatal(1, "logic bench: time-out in simulated time after %0d checks", checks);
     end
 

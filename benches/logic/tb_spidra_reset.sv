@@ -8,25 +8,28 @@ module tb_spidra_reset;
 
     localparam real PERIOD = 250.0;
 
-    logic       clk  = 1'b0;
-    logic       rst_n;
-    logic       mode = 1'b1;
-    logic       dout = 1'b0;
-    logic       track, share, clear, cmp_en, bias_en, boost, valid;
-    logic [4:0] w;
-    logic [9:0] data;
+    logic        clk  = 1'b0;
+    logic        rst_n;
+    logic [1:0]  mode = 2'b01;
+    logic        dout = 1'b0;
+    logic        track, share, clear, cmp_en, bias_en, boost, valid;
+    logic [4:0]  w;
+    logic [11:0] data;
 
     spidra_ctrl dut (.*);
 
     always #(PERIOD / 2) clk = !clk;
 
+    `include "spidra_converter.svh"
+
     // ------------------------------------------------------------------------
-    // Comparator stand-in
+    // Inputs
     // ------------------------------------------------------------------------
+    // Every result brings a new input drawn from below zero to above full
+    // scale, so the codes reach both clipped ends.
     integer seed = 23;
 
-    always @(negedge clk)
-        if (cmp_en === 1'b1) dout <= #20 $random(seed) & 1;
+    always @(posedge valid) vin = ($unsigned($random(seed)) % 1400) / 1000.0 - 0.2;
 
     // ------------------------------------------------------------------------
     // Unknown outputs, counted by clock
@@ -75,6 +78,14 @@ module tb_spidra_reset;
 
     always @(posedge valid) results++;
 
+    logic [1:0] codes [4] = '{2'b00, 2'b01, 2'b10, 2'b11};
+
+    task automatic pulse_reset(input real hold);
+        rst_n = 1'b0;
+        #(hold);
+        rst_n = 1'b1;
+    endtask
+
     // ------------------------------------------------------------------------
     // Test sequence
     // ------------------------------------------------------------------------
@@ -85,36 +96,72 @@ module tb_spidra_reset;
 
         // power-on reset
         #(1.5 * PERIOD + 60);
-        rst_n = 1'b0;
-        #(4 * PERIOD);
-        rst_n = 1'b1;
+        pulse_reset(4 * PERIOD);
 
-        // 10-bit frames, then 5-bit frames
+        // 10-bit, 5-bit, 12-bit and reserved-code frames, with the hold node
+        // drifting by 1.3 LSB through each 12-bit conversion
         #(140 * PERIOD);
-        mode = 1'b0;
+        mode = 2'b00;
         #(70 * PERIOD);
+        mode = 2'b10;
+        drift = 1.3 / 4096.0 / 18000.0;
+        #(300 * PERIOD);
+        drift = 0.0;
+        mode = 2'b11;
+        #(140 * PERIOD);
+
+        // every change between two mode codes, each held for a frame or more
+        foreach (codes[i])
+            foreach (codes[j])
+                if (i != j) begin
+                    mode = codes[i];
+                    #(110 * PERIOD + 13 * i + 29 * j);
+                    mode = codes[j];
+                    #(110 * PERIOD);
+                end
+
+        // 01 to 10 through 00 and back through 11, each bit a clock apart
+        mode = 2'b01;
+        #(140 * PERIOD + 30);
+        mode = 2'b00;
+        #(PERIOD);
+        mode = 2'b10;
+        #(200 * PERIOD);
+        mode = 2'b11;
+        #(PERIOD);
+        mode = 2'b01;
+        #(140 * PERIOD);
 
         // reset inside a 5-bit frame
-        #(9 * PERIOD + 30);
-        rst_n = 1'b0;
-        #(3 * PERIOD);
-        rst_n = 1'b1;
+        mode = 2'b00;
+        #(40 * PERIOD + 30);
+        pulse_reset(3 * PERIOD);
         #(40 * PERIOD);
 
         // reset inside a 10-bit frame
-        mode = 1'b1;
+        mode = 2'b01;
         #(100 * PERIOD + 170);
-        rst_n = 1'b0;
-        #(2 * PERIOD);
-        rst_n = 1'b1;
+        pulse_reset(2 * PERIOD);
         #(140 * PERIOD);
+
+        // reset inside a 12-bit frame, a mode change within it
+        mode = 2'b10;
+        #(150 * PERIOD + 90);
+        pulse_reset(PERIOD);
+        #(60 * PERIOD + 20);
+        rst_n = 1'b0;
+        #(PERIOD);
+        mode = 2'b00;
+        #(PERIOD);
+        mode = 2'b10;
+        #(PERIOD);
+        rst_n = 1'b1;
+        #(200 * PERIOD);
 
         // short pulse between two edges
         #(20 * PERIOD + 140);
-        rst_n = 1'b0;
-        #50;
-        rst_n = 1'b1;
-        #(140 * PERIOD + 100);
+        pulse_reset(50);
+        #(200 * PERIOD + 100);
 
         close_clock();
         $display("reset test: %0d clocks after the first reset, %0d results, %0d unknown",
