@@ -69,6 +69,9 @@ let frame_low  = t1 + 4 * tframe
 let frame_high = t1 + 5 * tframe
 let fall_low   = 6
 let fall_high  = 7
+let result       = v(code)
+let sample_clock = 23
+let strobe_clock = 63
 .include $ROOT/benches/endpoints.ctl
 
 * centres on the line for frames 7 to 10

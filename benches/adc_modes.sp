@@ -65,6 +65,9 @@ let frame_low  = ts6 + t10
 let frame_high = ts6 + 2 * t10
 let fall_low   = 7
 let fall_high  = 8
+let result       = v(code)
+let sample_clock = 23
+let strobe_clock = 63
 .include $ROOT/benches/endpoints.ctl
 
 * A 10-bit result counts as wrong more than 1 LSB from its code on the endpoint

@@ -54,6 +54,9 @@ let frame_low  = f2
 let frame_high = f3
 let fall_low   = 3
 let fall_high  = 4
+let result       = v(code)
+let sample_clock = 23
+let strobe_clock = 63
 .include $ROOT/benches/endpoints.ctl
 
 * A 10-bit result counts as wrong more than 1 LSB from its code on the endpoint

@@ -31,6 +31,9 @@ let frame_low  = 10e-6
 let frame_high = 30e-6
 let fall_low   = FALL_LOW
 let fall_high  = 2
+let result       = v(code)
+let sample_clock = 23
+let strobe_clock = 63
 .include ENDPOINTS
 print m_low m_high edge_low step_v line_gain line_shift
 .endc

@@ -565,3 +565,32 @@ exchanged preamplifier loads: cmp_hyst at slow, mismatch sample 28, collapsed it
 where the latching preamplifier flips, so preamp_stability gave an error in place of a miss and the
 fault was not counted as caught. With a largest step of 0.5 us in place of 1 us, the 60 mismatch
 runs of the faulted copy all finish (hysteresis 0.13 to 9.8 LSB, 1 us stopped one of 60).
+
+## 50 Clock pins of the control logic
+
+The first gated logic had only the SAR and result registers behind sg13g2_lgcp_1. It took
+13.15 uW at typ in the flow's 10-bit workload against 8 uW, where the ungated logic took
+17.31 uW. The per-instance power report showed that a flip-flop clocked every cycle costs 0.21 to
+0.25 uW at 4 MHz even when its data never changes (the two reset-synchronizer stages read 0.25 uW
+each), and the clock tree took 3.4 uW. Most registers change only at the start of an even clock
+of the frame, where every reset clock and every frame begin. steps_left, bias_en, boost and w
+were therefore moved onto an even-clock gate, and the reset synchronizer, the mode samples,
+track, valid and the result onto a gate that opens only at frame events. That gave 10.06 uW, of
+which 3.68 uW was the clock tree. CTS had built that tree of buf_4, with three delay buffers
+(0.17 uW each) to balance the gated branches' latency, and with dummy loads. At 4 MHz neither
+balancing nor drive is needed, so the tree is now built of buf_1 with no insertion delay and no
+dummy loads (8.38 uW with buf_2, 8.07 uW with buf_1). Once the steps begin, the upper six bits of
+the frame counter now stop, and the step is followed by steps_left, share and the trial number.
+That gave 7.62 uW, with at least 9.66 ns of setup slack and 0.10 ns of hold slack at slow and
+fast. Each version was run with `bash flow/run.sh`, and the final one with `signoff sim
+signoff/spidra.toml flow --corner typ`.
+
+## 51 A planted fault that the gating hid
+
+tail_off_at_sample took the sample clock out of tail_next, so that bias_en fell at the sampling
+edge. That edge starts an odd clock, where bias_en is no longer clocked, so the patched logic
+would have behaved like the correct one and the fault would have passed. The patch now leaves the
+tail off in both the last track clock and the sample clock, and the logic bench fails 1473 checks
+with it. word_on_rising_edge now clocks w on the rising edge of clk, and the bench fails with it
+on 13086 changes of w off the falling edge. Both results come from `bash benches/logic.sh` on
+scratch copies with each patch applied.
