@@ -70,6 +70,8 @@ module spidra_ctrl (
     logic [3:0]  shift;
     logic [11:0] weight;
     logic [12:0] raised;
+    logic [12:0] lift;
+    logic [12:0] compared;
     logic [11:0] level;
     logic        kept;
     logic [12:0] decided;
@@ -181,10 +183,16 @@ module spidra_ctrl (
     // ------------------------------------------------------------------------
     // The 12-bit search takes the weight-4 trial twice, so trials 10 to 12
     // weigh 4, 2 and 1. Trial 15 stands before the first trial and weighs 0.
-    assign shift  = (kind == MODE_12 && trial >= 4'd10) ? trial - 4'd1 : trial;
-    assign weight = 12'h800 >> shift;
-    assign raised = partial + {1'b0, weight};
-    assign level  = raised[12] ? 12'hfff : raised[11:0];
+    // Trials 0 to 9 compare 2 LSB above their level and add only their
+    // weight, so the three trials after them can correct a hold node that
+    // rises or falls by up to 2 LSB before them. Without the lift a weight
+    // kept early stays kept when the held value later falls.
+    assign shift    = (kind == MODE_12 && trial >= 4'd10) ? trial - 4'd1 : trial;
+    assign weight   = 12'h800 >> shift;
+    assign lift     = (kind == MODE_12 && trial <= 4'd9) ? 13'd2 : 13'd0;
+    assign raised   = partial + {1'b0, weight};
+    assign compared = raised + lift;
+    assign level    = compared[12] ? 12'hfff : compared[11:0];
 
     assign kept    = cmp_en && dout;
     assign decided = kept ? raised : partial;

@@ -76,8 +76,8 @@
     // ------------------------------------------------------------------------
     // Mode 00 is 5-bit, 01 and 11 are 10-bit and 10 is 12-bit. Codes and
     // levels are 12-bit and MSB-justified. The 12-bit search takes the
-    // weight-4 trial twice, and its code is the sum of the kept weights,
-    // clipped to 4095.
+    // weight-4 trial twice, its trials 0 to 9 compare 2 LSB above their
+    // level, and its code is the sum of the kept weights, clipped to 4095.
     real reference_levels [STROBE_LIMIT];
 
     function automatic int trial_count(input logic [1:0] mode);
@@ -113,7 +113,7 @@
         real v;
         sum = 0;
         for (int j = 0; j < trial_count(mode); j++) begin
-            level               = sum + trial_weight(mode, j);
+            level               = sum + trial_weight(mode, j) + ((mode == 2'b10 && j <= 9) ? 2 : 0);
             level               = (level > 4095) ? 4095 : level;
             reference_levels[j] = trial_level(12'(level), mode);
             v                   = (j < strobes) ? strobe_inputs[j] : vhold;

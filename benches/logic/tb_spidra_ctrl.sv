@@ -635,6 +635,12 @@ module tb_spidra_ctrl;
         convert_drifting(2047.7, 1.3, 12'd2049);
         convert_drifting(1023.7, 1.3, 12'd1025);
 
+        // The hold node drifts down, so the MSB's input is above 2048 (or
+        // 1024) at its strobe and below it at the last. The lift of the
+        // early trials rejects the MSB.
+        convert_drifting(2048.6, -1.3, 12'd2047);
+        convert_drifting(1024.6, -1.3, 12'd1023);
+
         // over-range, 12-bit
         convert_to(-0.2, 12'd0);
         convert_to(1.3, 12'd4095);
