@@ -20,12 +20,19 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("th", "dac_drv", "dac_core", "cmp", "nol")
 CARRY_CODES = (0, 31, 32, 511, 512, 1023)
 PARAMETER_CODE = 16
+CARRY_CODES_12 = (0, 127, 128, 2047, 2048, 4095)
+PARAMETER_CODES_12 = (2, 64, 2112)           # 16C in step 0, in step 1, in step 2 over step 1's
+LEAD_IN_CODE = 0
 SAMPLE_INPUTS = (0.05, 0.25, 0.45)
 YIELD_DRAWS = 1000
 YIELD_SEED = 20261224
 SINE_POINTS = 4096
 SINE_CYCLES = 127
 SINE_SEED = 7
+SINE_POINTS_12 = 8192
+SINE_CYCLES_12 = 251
+TARGET_YIELD_PCT = 99.0
+AREA_STEPS = 12
 NGSPICE_MINUTES = 20
 MISMATCH_LIBRARY = "ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib"
 
@@ -136,6 +143,33 @@ def level_deck(runner, codes):
     return runner.deck("\n".join(lines)), names
 
 
+def three_step_deck(runner, codes):
+    """levels.sp in its three-step sequence, 1.5 us a code: the words {F, 000}, L and
+    M at 1500k+378, +878 and +1378 ns, each step's level read in its share clock."""
+    words = np.stack(model.step_words(np.asarray(codes)), axis=1)     # code, step, bit
+    lines = [(ROOT / "model" / "levels.sp").read_text()]
+    for bit in range(5):
+        points = ["0 0"]
+        level = 0
+        for index in range(len(codes)):
+            for step in range(3):
+                time_ns = 1500 * index + 500 * step + 378
+                value = int(words[index, step, bit])
+                if value != level:
+                    points.append(f"{time_ns}n {'{vdd}' if level else 0}")
+                    points.append(f"{time_ns + 1}n {'{vdd}' if value else 0}")
+                    level = value
+        lines.append(f"Vw{bit} w{bit}_s 0 pwl({' '.join(points)})")
+
+    lines.append(f".tran 1n {1500 * len(codes) + 150}n 0 2n")
+    kinds = ("first", "second", "third")
+    for index in range(len(codes)):
+        for step, kind in enumerate(kinds):
+            lines.append(f".meas tran {kind}_{index} find v(vdac) at={1500 * index + 500 * step + 625}n")
+    names = [f"{kind}_{index}" for index in range(len(codes)) for kind in kinds]
+    return runner.deck("\n".join(lines), {"steps": 3}), names
+
+
 def capacitance_deck(runner, unit, hold):
     body = f"""Spidra model: unit and hold capacitance
 Vunit unit 0 dc 0 ac 1
@@ -186,8 +220,26 @@ def measure(runner, environment):
     step = first[PARAMETER_CODE] - first[0]
     if step <= 0:
         raise BenchError(f"cleared step of word {PARAMETER_CODE} did not rise ({step:.3g} V)")
-    total = vref * (16 * unit + array["group_wiring_f"][4]) / step
+    msb_group = 16 * unit + array["group_wiring_f"][4]
+    total = vref * msb_group / step
     held = (second[PARAMETER_CODE] - second[0]) / step
+
+    # Three-step levels: a lead-in code, the 12-bit carries, then a 16C step in each
+    # step. The first code after the operating point reads its cleared step about
+    # 80 uV above every later code 0 at typ, since no trial precedes it, so it is
+    # run and left out.
+    codes = [LEAD_IN_CODE] + list(CARRY_CODES_12) + list(PARAMETER_CODES_12)
+    deck, names = three_step_deck(runner, codes)
+    steps = runner.run("levels_12bit", deck, names)
+    level = {code: [steps[f"{kind}_{index}"] for kind in ("first", "second", "third")]
+             for index, code in enumerate(codes) if index > 0}
+    rises = [level[2][0] - level[0][0], level[64][1] - level[0][1], level[2112][2] - level[64][2]]
+    if min(rises) <= 0:
+        raise BenchError(f"a 16C step of the three-step run did not rise ({min(rises):.3g} V)")
+    step_totals = [vref * msb_group / rise for rise in rises]
+    step_held = [(level[2][1] - level[0][1]) / rises[0], (level[64][2] - level[0][2]) / rises[1]]
+    step_offsets = [level[0][0], level[0][1] - step_held[0] * level[0][0],
+                    level[0][2] - step_held[1] * level[0][1]]
 
     # hold pedestal and drift at three inputs
     th_deck = (ROOT / "benches" / "th.sp").read_text()
@@ -200,34 +252,62 @@ def measure(runner, environment):
 
     # comparator noise, the cmp_noise bench itself
     noise_deck = runner.deck((ROOT / "benches" / "cmp_noise.sp").read_text())
-    noise = runner.run("noise", noise_deck, ["input_noise_mv"])
+    noise = runner.run("noise", noise_deck, ["input_noise_mv", "input_noise_boost_mv"])
 
     parameters = {
-        "vref_v":               vref,
-        "temperature_c":        float(environment["SIGNOFF_TEMP"]),
-        "unit_f":               unit,
-        "unit_area_um2":        array["unit_area_um2"],
-        "mismatch_coefficient": coefficient,
-        "group_wiring_f":       array["group_wiring_f"],
-        "coupling_f":           array["coupling_f"],
-        "total_f":              total,
-        "held_ratio":           held,
-        "first_offset_v":       first[0],
-        "second_offset_v":      second[0] - held * first[0],
-        "hold_f":               capacitance["hold_f"],
-        "pedestal_v":           pedestal,
-        "droop_v_per_s":        droop,
-        "sample_inputs_v":      list(SAMPLE_INPUTS),
-        "comparator_noise_v":   noise["input_noise_mv"] * 1e-3,
+        "vref_v":                   vref,
+        "temperature_c":            float(environment["SIGNOFF_TEMP"]),
+        "unit_f":                   unit,
+        "unit_area_um2":            array["unit_area_um2"],
+        "mismatch_coefficient":     coefficient,
+        "group_wiring_f":           array["group_wiring_f"],
+        "coupling_f":               array["coupling_f"],
+        "total_f":                  total,
+        "held_ratio":               held,
+        "first_offset_v":           first[0],
+        "second_offset_v":          second[0] - held * first[0],
+        "hold_f":                   capacitance["hold_f"],
+        "pedestal_v":               pedestal,
+        "droop_v_per_s":            droop,
+        "sample_inputs_v":          list(SAMPLE_INPUTS),
+        "comparator_noise_v":       noise["input_noise_mv"] * 1e-3,
+        "comparator_noise_boost_v": noise["input_noise_boost_mv"] * 1e-3,
+        "step_total_f":             step_totals,
+        "step_held_ratio":          step_held,
+        "step_offset_v":            step_offsets,
     }
     transistor = {code: second[code] for code in CARRY_CODES}
-    return parameters, transistor
+    transistor_12bit = {code: level[code][2] for code in CARRY_CODES_12}
+    return parameters, transistor, transistor_12bit
 
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
-def figures(parameters, transistor):
+def area_for_yield(converter, errors, target):
+    """Unit area at which the 12-bit yield reaches the target, by bisection on the
+    logarithm of the area, or None when 256 times the area does not reach it. The
+    draws stay fixed and scale as 1/sqrt(area), the kit's mismatch law, while the
+    array's nominal ratios and every other parameter stay."""
+    area = converter.parameters["unit_area_um2"]
+
+    def passes(factor):
+        return model.yield_12bit(converter, errors / math.sqrt(factor))[0] >= target
+
+    if passes(1.0):
+        return area
+    low, high = 0.0, 2.0
+    while not passes(2.0 ** high):
+        low, high = high, high + 2.0
+        if high > 8:
+            return None
+    for _ in range(AREA_STEPS):
+        middle = (low + high) / 2
+        low, high = (low, middle) if passes(2.0 ** middle) else (middle, high)
+    return area * 2.0 ** high
+
+
+def figures(parameters, transistor, transistor_12bit):
     converter = model.Converter(parameters)
     lsb = parameters["vref_v"] / model.CODES
     result = dict(converter.ratios())
@@ -261,24 +341,82 @@ def figures(parameters, transistor):
     result["enob_bits"] = (result["sndr_db"] - 1.76) / 6.02
     result["comparator_noise_mv"] = parameters["comparator_noise_v"] * 1e3
     result["dac_ktc_noise_uv"] = model.level_noise(converter) * 1e6
+
+    # 12-bit mode: step ratios, as p and q - c of each step
+    lsb_12 = parameters["vref_v"] / model.CODES_12
+    wiring = result["wiring"]
+    for step, total in enumerate(parameters["step_total_f"]):
+        result[f"p_step{step}_12bit"] = total / parameters["unit_f"] - model.UNITS - wiring
+    for step, (ratio, total) in enumerate(zip(parameters["step_held_ratio"],
+                                              parameters["step_total_f"][1:]), start=1):
+        result[f"q_minus_c_step{step}_12bit"] = ratio * total / parameters["unit_f"] - 1
+    for step, offset in enumerate(parameters["step_offset_v"]):
+        result[f"offset_step{step}_12bit_lsb"] = offset / lsb_12
+
+    # 12-bit carries: model against the three-step levels of the same run
+    predicted = converter.levels_12bit(list(CARRY_CODES_12))[0]
+    model_carries = model.carry_dnl_12bit(dict(zip(CARRY_CODES_12, predicted)))
+    transistor_carries = model.carry_dnl_12bit(transistor_12bit)
+    for code in (127, 2047):
+        result[f"transistor_dnl_{code}_12bit_lsb"] = transistor_carries[code]
+        result[f"model_dnl_{code}_12bit_lsb"] = model_carries[code]
+    result["carry_dnl_12bit_error_lsb"] = abs(model.worst_magnitude(
+        model_carries[code] - transistor_carries[code] for code in (127, 2047)))
+
+    # 12-bit nominal array, hold drift over the conversion and mismatch draws
+    times = model.trial_times_12bit()
+    drift = np.polyval(converter.droop, 0.25)
+    result["hold_drift_12bit_lsb"] = drift * (times[-1] - times[0]) / lsb_12
+    edges, widths = model.transitions_12bit(converter)
+    inl, dnl = model.endpoint_linearity(edges)
+    result["nominal_inl_12bit_lsb"] = model.worst_magnitude(inl[0])
+    result["nominal_dnl_12bit_lsb"] = model.worst_magnitude(dnl[0])
+    result["nominal_missing_codes_12bit"] = int((widths[0, 1:-1] <= 0).sum())
+    errors = converter.draw_errors(YIELD_DRAWS, YIELD_SEED)
+    percent, worst, missing = model.yield_12bit(converter, errors)
+    result["yield_12bit_pct"] = percent
+    result["draws_worst_inl_12bit_lsb"] = worst
+    result["draws_missing_codes_12bit"] = missing
+    area = area_for_yield(converter, errors, TARGET_YIELD_PCT)
+    if area is not None:
+        result["unit_area_for_99pct_12bit_um2"] = area
+
+    # the same draws on an ideal array: mismatch alone
+    ideal = model.Converter(model.ideal_array(parameters))
+    result["ideal_array_yield_12bit_pct"] = model.yield_12bit(ideal, errors)[0]
+    area = area_for_yield(ideal, errors, TARGET_YIELD_PCT)
+    if area is not None:
+        result["ideal_array_area_for_99pct_12bit_um2"] = area
+
+    # coherent sine, 12-bit mode, boost high
+    codes = model.sine_record_12bit(converter, SINE_POINTS_12, SINE_CYCLES_12, SINE_SEED)
+    result["sndr_12bit_db"] = model.sndr_db(codes, SINE_CYCLES_12)
+    result["enob_12bit_bits"] = (result["sndr_12bit_db"] - 1.76) / 6.02
+    result["comparator_noise_boost_mv"] = parameters["comparator_noise_boost_v"] * 1e3
+    result["dac_ktc_noise_12bit_uv"] = model.level_noise_12bit(converter) * 1e6
     return result
 
 
 def main():
     environment = dict(os.environ)
     runner = Runner(environment)
-    parameters, transistor = measure(runner, environment)
+    parameters, transistor, transistor_12bit = measure(runner, environment)
     (runner.folder / "parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
 
     # the model reads its parameters back from the file, as the tests do
     parameters = model.load_parameters(runner.folder / "parameters.json")
-    result = figures(parameters, transistor)
+    result = figures(parameters, transistor, transistor_12bit)
 
     print(f"Spidra model at corner {environment.get('SIGNOFF_CORNER', '?')}, "
           f"{environment['SIGNOFF_VDD']} V, {environment['SIGNOFF_TEMP']} C: every figure below "
           "comes from the model, except transistor_dnl_*, the extracted array's levels in this run")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    for name, array in (("unit_area_for_99pct_12bit_um2", "the modelled array"),
+                        ("ideal_array_area_for_99pct_12bit_um2", "an ideal array")):
+        if name not in result:
+            print(f"no unit area up to 256 times {parameters['unit_area_um2']:g} um2 gives {array} "
+                  f"a 12-bit yield of {TARGET_YIELD_PCT:g} %, so {name} is not printed")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ============================================================================
-# spidra_model.py  -  Two-step SAR converter model
+# spidra_model.py  -  Two- and three-step SAR converter model
 # ============================================================================
 
 import json
@@ -14,6 +14,11 @@ CODES = 1 << BITS
 GROUP_UNITS = np.array([1, 2, 4, 8, 16])     # bp0 .. bp4
 UNITS = 32                                   # 31 array units and Ct
 CLOCK_S = 250e-9
+
+# 12-bit mode: 13 trials of three steps, the weight-4 trial taken twice
+BITS_12 = 12
+CODES_12 = 1 << BITS_12
+WEIGHTS_12 = (2048, 1024, 512, 256, 128, 64, 32, 16, 8, 4, 4, 2, 1)
 
 
 class ModelError(Exception):
@@ -134,22 +139,26 @@ def read_mismatch_coefficient(library_text):
 # Parameters
 # ---------------------------------------------------------------------------
 PARAMETERS = {
-    "vref_v":                 "reference",
-    "temperature_c":          "temperature",
-    "unit_f":                 "unit capacitance, ac run",
-    "unit_area_um2":          "unit area, netlist",
-    "mismatch_coefficient":   "sigma(dC/C) sqrt(um2), kit",
-    "group_wiring_f":         "bp to vdac wiring per group, netlist",
-    "coupling_f":             "ct_top to vdac wiring, netlist",
-    "total_f":                "capacitance on vdac in a share clock, dac run",
-    "held_ratio":             "Ct charge carried into the next step, dac run",
-    "first_offset_v":         "level of a cleared step at word 0, dac run",
-    "second_offset_v":        "level of a shared step at words 0 and 0 less the held part, dac run",
-    "hold_f":                 "hold capacitance, ac run",
-    "pedestal_v":             "pedestal at the three sampled inputs, th runs",
-    "droop_v_per_s":          "hold node drift at the three sampled inputs, th runs",
-    "sample_inputs_v":        "the three sampled inputs",
-    "comparator_noise_v":     "comparator input-referred noise, cmp_noise",
+    "vref_v":                   "reference",
+    "temperature_c":            "temperature",
+    "unit_f":                   "unit capacitance, ac run",
+    "unit_area_um2":            "unit area, netlist",
+    "mismatch_coefficient":     "sigma(dC/C) sqrt(um2), kit",
+    "group_wiring_f":           "bp to vdac wiring per group, netlist",
+    "coupling_f":               "ct_top to vdac wiring, netlist",
+    "total_f":                  "capacitance on vdac in a share clock, dac run",
+    "held_ratio":               "Ct charge carried into the next step, dac run",
+    "first_offset_v":           "level of a cleared step at word 0, dac run",
+    "second_offset_v":          "level of a shared step at words 0 and 0 less the held part, dac run",
+    "hold_f":                   "hold capacitance, ac run",
+    "pedestal_v":               "pedestal at the three sampled inputs, th runs",
+    "droop_v_per_s":            "hold node drift at the three sampled inputs, th runs",
+    "sample_inputs_v":          "the three sampled inputs",
+    "comparator_noise_v":       "comparator input-referred noise, cmp_noise",
+    "comparator_noise_boost_v": "the same with boost high, 12-bit mode, cmp_noise",
+    "step_total_f":             "capacitance on vdac in the share clock of each 12-bit step, three-step run",
+    "step_held_ratio":          "Ct charge carried into 12-bit steps 1 and 2, three-step run",
+    "step_offset_v":            "level of each 12-bit step at zero words less the held part, three-step run",
 }
 
 
@@ -170,13 +179,25 @@ def load_parameters(path):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ModelError(f"parameter {key} = {parameters[key]!r} is not a number")
     for key, size in (("group_wiring_f", 5), ("pedestal_v", 3), ("droop_v_per_s", 3),
-                      ("sample_inputs_v", 3)):
+                      ("sample_inputs_v", 3), ("step_total_f", 3), ("step_held_ratio", 2),
+                      ("step_offset_v", 3)):
         if len(np.atleast_1d(parameters[key])) != size:
             raise ModelError(f"parameter {key} needs {size} values")
-    for key in ("unit_f", "unit_area_um2", "total_f", "hold_f", "vref_v"):
-        if parameters[key] <= 0:
+    for key in ("unit_f", "unit_area_um2", "total_f", "hold_f", "vref_v", "step_total_f"):
+        if np.any(np.asarray(parameters[key]) <= 0):
             raise ModelError(f"parameter {key} must be positive")
     return parameters
+
+
+def ideal_array(parameters):
+    """The same units, reference and mismatch with every parasitic, offset and drift removed."""
+    unit = parameters["unit_f"]
+    ideal = dict(parameters)
+    ideal.update(group_wiring_f=[0.0] * 5, coupling_f=0.0, total_f=UNITS * unit,
+                 held_ratio=1 / UNITS, first_offset_v=0.0, second_offset_v=0.0,
+                 pedestal_v=[0.0] * 3, droop_v_per_s=[0.0] * 3, step_total_f=[UNITS * unit] * 3,
+                 step_held_ratio=[1 / UNITS] * 2, step_offset_v=[0.0] * 3)
+    return ideal
 
 
 # ---------------------------------------------------------------------------
@@ -187,6 +208,16 @@ def code_words(codes):
     low = (codes[..., None] >> np.arange(5)) & 1
     high = (codes[..., None] >> (np.arange(5) + 5)) & 1
     return high, low
+
+
+def step_words(codes):
+    """Words of the three 12-bit steps: {F, 000}, L and M."""
+    codes = np.asarray(codes)
+    bits = np.arange(5)
+    first = (((codes[..., None] & 3) << 3) >> bits) & 1
+    middle = (codes[..., None] >> (bits + 2)) & 1
+    upper = (codes[..., None] >> (bits + 7)) & 1
+    return first, middle, upper
 
 
 class Converter:
@@ -244,6 +275,32 @@ class Converter:
         first = scale * (low @ groups.T).T + self.first_offset
         return scale * (high @ groups.T).T + held[:, None] * first + self.second_offset
 
+    def step_capacitances(self, errors=None):
+        """Group capacitances, and the total and held ratio of each 12-bit step, per draw."""
+        groups, _, _ = self.capacitances(errors)
+        if errors is None:
+            errors = np.zeros((1, UNITS))
+        errors = np.atleast_2d(errors)
+        spread = self.unit * errors.sum(axis=1)
+        totals = [total + spread for total in self.parameters["step_total_f"]]
+        held = [(ratio * total + self.unit * errors[:, -1]) / totals[step + 1]
+                for step, (ratio, total) in enumerate(zip(self.parameters["step_held_ratio"],
+                                                          self.parameters["step_total_f"][1:]))]
+        return groups, totals, held
+
+    def levels_12bit(self, codes, errors=None):
+        """Three-step DAC level of each 12-bit code, one row a draw.
+
+        V0 = Vref sum(F C)/T0 + b0, Vk = Vref sum(W C)/Tk + hk V(k-1) + bk for k = 1, 2
+        """
+        groups, totals, held = self.step_capacitances(errors)
+        offsets = self.parameters["step_offset_v"]
+        level = 0.0
+        for step, words in enumerate(step_words(codes)):
+            applied = self.vref * (words @ groups.T).T / totals[step][:, None] + offsets[step]
+            level = applied if step == 0 else applied + held[step - 1][:, None] * level
+        return level
+
     # input-referred: the held value at decision time is vin + pedestal + droop t
     def held_value(self, vin, time_s):
         return vin + np.polyval(self.pedestal, vin) + np.polyval(self.droop, vin) * time_s
@@ -261,6 +318,14 @@ def trial_times(wide=True):
     bits = BITS if wide else 5
     step_of_trial = 2 * np.arange(bits) + 1 if wide else np.arange(bits)
     return (2.5 + 2 * step_of_trial) * CLOCK_S
+
+
+def trial_times_12bit(trials=len(WEIGHTS_12)):
+    """Strobe time of each 12-bit trial after the sample at the rising edge of clock 17.
+
+    Trial j is strobed in the second half of clock 23 + 6j.
+    """
+    return (6.5 + 6 * np.arange(trials)) * CLOCK_S
 
 
 # ---------------------------------------------------------------------------
@@ -314,6 +379,68 @@ def worst_magnitude(values):
     return max(values, key=abs)
 
 
+def transitions_12bit(converter, errors=None):
+    """Lower input edge of codes 1 .. 4095 and the width of every code, one row a draw.
+
+    The 13 trials form a decision tree of 8192 leaves. Each node splits its input
+    interval at its trial's edge, the dropped half below, so the leaves lie in input
+    order. A code's width is the summed length of its leaves, as a ramp histogram
+    would measure it, and the edges follow from the widths. Codes 0 and 4095 are
+    open-ended.
+    """
+    levels = converter.levels_12bit(np.arange(CODES_12), errors)
+    times = trial_times_12bit()
+    draws = levels.shape[0]
+    lower = np.full((draws, 1), -np.inf)
+    upper = np.full((draws, 1), np.inf)
+    partial = np.zeros(1, dtype=int)
+
+    for index, weight in enumerate(WEIGHTS_12):
+        edge = converter.input_for(levels[:, np.minimum(partial + weight, CODES_12 - 1)], times[index])
+        lower = np.stack([lower, np.maximum(lower, edge)], axis=2).reshape(draws, -1)
+        upper = np.stack([np.minimum(upper, edge), upper], axis=2).reshape(draws, -1)
+        partial = np.stack([partial, partial + weight], axis=1).reshape(-1)
+
+    codes = np.minimum(partial, CODES_12 - 1)
+    order = np.argsort(codes, kind="stable")
+    starts = np.searchsorted(codes[order], np.arange(CODES_12))
+    with np.errstate(invalid="ignore"):
+        lengths = np.maximum(upper - lower, 0.0)
+    widths = np.add.reduceat(lengths[:, order], starts, axis=1)
+
+    # the lowest leaf is the all-dropped path, code 0
+    first = upper[:, :1]
+    edges = first + np.concatenate([np.zeros((draws, 1)), np.cumsum(widths[:, 1:-1], axis=1)], axis=1)
+    return edges, widths
+
+
+def carry_dnl_12bit(levels):
+    """DNL at 127-128 and 2047-2048 from the levels of codes 0, 127, 128, 2047, 2048 and 4095."""
+    lsb = (levels[4095] - levels[0]) / 4095
+    return {127: (levels[128] - levels[127]) / lsb - 1,
+            2047: (levels[2048] - levels[2047]) / lsb - 1}
+
+
+def linearity_pass(edges, widths, inl_limit=1.0):
+    """INL within the limit and no missing code, one flag a draw."""
+    inl, _ = endpoint_linearity(edges)
+    return (np.abs(inl).max(axis=1) <= inl_limit) & (widths[:, 1:-1].min(axis=1) > 0)
+
+
+def yield_12bit(converter, errors, inl_limit=1.0, chunk=100):
+    """Share of draws with INL within the limit and no missing code, worst INL and
+    the count of missing codes over all draws. Draws are taken in chunks to bound
+    the memory of the decision tree."""
+    passing, worst, missing = [], 0.0, 0
+    for start in range(0, len(errors), chunk):
+        edges, widths = transitions_12bit(converter, errors[start:start + chunk])
+        inl, _ = endpoint_linearity(edges)
+        passing.append(linearity_pass(edges, widths, inl_limit))
+        worst = max(worst, np.abs(inl).max())
+        missing += int((widths[:, 1:-1] <= 0).sum())
+    return 100.0 * np.concatenate(passing).mean(), worst, missing
+
+
 def yield_percent(converter, draws, seed, inl_limit=1.0):
     errors = converter.draw_errors(draws, seed)
     edges, widths = transitions(converter, errors)
@@ -336,6 +463,22 @@ def level_noise(converter, wide=True):
     return math.sqrt(reset ** 2 * (1 + held[0] ** 2) + ct_sample ** 2)
 
 
+def level_noise_12bit(converter):
+    """Frozen kT/C noise on vdac at a 12-bit decision.
+
+    The reset of step 0 reaches the decision through both held ratios, that of
+    step 1 through the last, and Ct samples at the end of steps 0 and 1.
+    """
+    _, totals, held = converter.step_capacitances()
+    kt = BOLTZMANN * converter.temperature_k
+    resets = [kt / total[0] for total in totals]
+    samples = [kt * converter.unit / total[0] ** 2 for total in totals[1:]]
+    last, before = held[1][0], held[0][0]
+    variance = (resets[2] + last ** 2 * (resets[1] + before ** 2 * resets[0])
+                + samples[1] + last ** 2 * samples[0])
+    return math.sqrt(variance)
+
+
 def convert(converter, vin, rng, wide=True, errors=None):
     """SAR conversions of the inputs with the hold, DAC and comparator noise."""
     bits = BITS if wide else 5
@@ -354,6 +497,27 @@ def convert(converter, vin, rng, wide=True, errors=None):
         noise = rng.normal(0.0, math.hypot(dac_noise, comparator), vin.shape)
         code = np.where(held + noise > level, trial, code)
     return code
+
+
+def convert_12bit(converter, vin, rng, errors=None, weights=WEIGHTS_12):
+    """12-bit conversions: each trial keeps its weight when the held input is at or
+    above min(partial + weight, 4095), and the code is the clipped sum of the kept
+    weights. The sum is never negative, so the clip at 0 holds by construction."""
+    kt = BOLTZMANN * converter.temperature_k
+    vin = np.asarray(vin, dtype=float)
+    sampled = vin + rng.normal(0.0, math.sqrt(kt / converter.parameters["hold_f"]), vin.shape)
+    decision_noise = math.hypot(level_noise_12bit(converter),
+                                converter.parameters["comparator_noise_boost_v"])
+    times = trial_times_12bit(len(weights))
+
+    partial = np.zeros(vin.shape, dtype=int)
+    for index, weight in enumerate(weights):
+        trial = np.minimum(partial + weight, CODES_12 - 1)
+        level = converter.levels_12bit(trial, errors)[0]
+        held = converter.held_value(sampled, times[index])
+        noise = rng.normal(0.0, decision_noise, vin.shape)
+        partial = np.where(held + noise >= level, partial + weight, partial)
+    return np.minimum(partial, CODES_12 - 1)
 
 
 def sndr_db(samples, cycles):
@@ -376,3 +540,12 @@ def sine_record(converter, points, cycles, seed, amplitude_dbfs=-0.5):
     phase = 2 * np.pi * cycles * np.arange(points) / points
     vin = full + amplitude * np.sin(phase + 0.1)
     return convert(converter, vin, rng)
+
+
+def sine_record_12bit(converter, points, cycles, seed, amplitude_dbfs=-0.5):
+    rng = np.random.default_rng(seed)
+    full = converter.vref / 2
+    amplitude = full * 10 ** (amplitude_dbfs / 20)
+    phase = 2 * np.pi * cycles * np.arange(points) / points
+    vin = full + amplitude * np.sin(phase + 0.1)
+    return convert_12bit(converter, vin, rng)

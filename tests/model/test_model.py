@@ -117,6 +117,90 @@ class SingleUnitError(unittest.TestCase):
 
 
 # ---------------------------------------------------------------------------
+# Three-step levels and the 12-bit search
+# ---------------------------------------------------------------------------
+class ThreeStep(unittest.TestCase):
+
+    def setUp(self):
+        self.converter = model.Converter(ideal_parameters())
+        self.lsb = VREF / 4096
+
+    def test_ideal_levels(self):
+        codes = np.arange(4096)
+        np.testing.assert_allclose(self.converter.levels_12bit(codes)[0], codes * self.lsb,
+                                   rtol=0, atol=1e-15)
+        upper = self.converter.levels_12bit(4 * np.arange(1024))[0]
+        np.testing.assert_allclose(upper, self.converter.levels(np.arange(1024))[0], rtol=0, atol=1e-15)
+
+    def test_known_level(self):
+        # V = Vref M C/T2 + b2 + h2 (Vref L C/T1 + b1 + h1 (Vref 8F C/T0 + b0)), C = 1 unit
+        parameters = ideal_parameters()
+        totals = [4.8e-12, 4.9e-12, 5.0e-12]
+        held = [1 / 30, 1 / 31]
+        offsets = [1e-4, -2e-4, 3e-4]
+        parameters.update(step_total_f=totals, step_held_ratio=held, step_offset_v=offsets)
+        converter = model.Converter(parameters)
+        for code in (127, 128, 2047, 2048, 2114, 4095):
+            upper, middle, first = code >> 7, (code >> 2) & 31, code & 3
+            step0 = VREF * 8 * first * UNIT / totals[0] + offsets[0]
+            step1 = VREF * middle * UNIT / totals[1] + offsets[1] + held[0] * step0
+            step2 = VREF * upper * UNIT / totals[2] + offsets[2] + held[1] * step1
+            with self.subTest(code=code):
+                self.assertAlmostEqual(converter.levels_12bit([code])[0, 0], step2, places=15)
+
+    def test_trial_times(self):
+        times = model.trial_times_12bit()
+        self.assertEqual(len(times), 13)
+        self.assertAlmostEqual(times[0], 1625e-9, places=15)
+        self.assertAlmostEqual(times[-1], 19625e-9, places=15)
+
+    def test_redundant_trial_recovers_drift(self):
+        # The held input rises by 2 LSB from the first to the last strobe and reads
+        # 2047.9 LSB at the first, so the MSB trial drops a weight that the input
+        # holds by the end. The second weight-4 trial takes it back and the code is
+        # 2049, the held input at the last strobe. A plain binary search stops at 2047.
+        parameters = ideal_parameters()
+        parameters["temperature_c"] = -273.15
+        times = model.trial_times_12bit()
+        drift = 2 * self.lsb / (times[-1] - times[0])
+        parameters["droop_v_per_s"] = [drift] * 3
+        converter = model.Converter(parameters)
+        vin = np.array([2047.9 * self.lsb - drift * times[0]])
+        rng = np.random.default_rng(1)
+        self.assertEqual(model.convert_12bit(converter, vin, rng)[0], 2049)
+        binary = tuple(1 << bit for bit in range(11, -1, -1))
+        self.assertEqual(model.convert_12bit(converter, vin, rng, weights=binary)[0], 2047)
+
+    def test_clipped_code(self):
+        parameters = ideal_parameters()
+        parameters["temperature_c"] = -273.15
+        converter = model.Converter(parameters)
+        rng = np.random.default_rng(1)
+        codes = model.convert_12bit(converter, np.array([0.0, 4094.5 * self.lsb, VREF]), rng)
+        self.assertEqual(list(codes), [0, 4094, 4095])
+
+    def test_ideal_edges(self):
+        edges, widths = model.transitions_12bit(self.converter)
+        np.testing.assert_allclose(edges[0], np.arange(1, 4096) * self.lsb, rtol=0, atol=1e-12)
+        self.assertTrue(np.all(widths[0, 1:-1] > 0))
+        self.assertTrue(np.isinf(widths[0, 0]) and np.isinf(widths[0, -1]))
+
+    def test_edges_follow_levels(self):
+        errors = one_unit_error(20, 0.01)
+        edges, _ = model.transitions_12bit(self.converter, errors)
+        levels = self.converter.levels_12bit([2047, 2048], errors)[0]
+        self.assertAlmostEqual(edges[0, 2046], levels[0], places=12)
+        self.assertAlmostEqual(edges[0, 2047], levels[1], places=12)
+
+    def test_ideal_yield(self):
+        # an ideal three-step array of 0.1 % units keeps about 88 % of its draws
+        errors = self.converter.draw_errors(1000, 20261224)
+        percent, _, _ = model.yield_12bit(self.converter, errors)
+        self.assertGreater(percent, 85)
+        self.assertLess(percent, 92)
+
+
+# ---------------------------------------------------------------------------
 # Worst cases in both orders
 # ---------------------------------------------------------------------------
 class WorstCases(unittest.TestCase):
@@ -240,6 +324,9 @@ class Inputs(unittest.TestCase):
             "text value":   good.replace('"unit_f": 1.5e-13', '"unit_f": "150f"'),
             "short list":   good.replace('"pedestal_v": [0, 0, 0]', '"pedestal_v": [0, 0]'),
             "negative":     good.replace('"hold_f": 1.5e-12', '"hold_f": -1.5e-12'),
+            "step total":   good.replace('"step_total_f": [4.8e-12,', '"step_total_f": [-4.8e-12,'),
+            "step ratios":  good.replace('"step_held_ratio": [0.03125, 0.03125]',
+                                         '"step_held_ratio": [0.03125, 0.03125, 0.03125]'),
             "empty":        "",
         }
         with tempfile.TemporaryDirectory() as folder:
