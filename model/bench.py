@@ -161,7 +161,9 @@ def three_step_deck(runner, codes):
                     level = value
         lines.append(f"Vw{bit} w{bit}_s 0 pwl({' '.join(points)})")
 
-    lines.append(f".tran 1n {1500 * len(codes) + 150}n 0 2n")
+    # With a 2 ns or 1 ns maximum step the run stopped at fast with a collapsed step
+    # on vdd, 2.7 ns after a share edge of step 1 while the tail is off.
+    lines.append(f".tran 0.5n {1500 * len(codes) + 150}n 0 0.5n")
     kinds = ("first", "second", "third")
     for index in range(len(codes)):
         for step, kind in enumerate(kinds):
