@@ -19,6 +19,9 @@ CLOCK_S = 250e-9
 BITS_12 = 12
 CODES_12 = 1 << BITS_12
 WEIGHTS_12 = (2048, 1024, 512, 256, 128, 64, 32, 16, 8, 4, 4, 2, 1)
+# trials 0 to 9 compare 2 LSB above their level, so that the last three
+# correct a held value that rises or falls by up to 2 LSB before them
+LIFTS_12 = (2,) * 10 + (0,) * 3
 
 
 class ModelError(Exception):
@@ -395,8 +398,8 @@ def transitions_12bit(converter, errors=None):
     upper = np.full((draws, 1), np.inf)
     partial = np.zeros(1, dtype=int)
 
-    for index, weight in enumerate(WEIGHTS_12):
-        edge = converter.input_for(levels[:, np.minimum(partial + weight, CODES_12 - 1)], times[index])
+    for index, (weight, lift) in enumerate(zip(WEIGHTS_12, LIFTS_12)):
+        edge = converter.input_for(levels[:, np.minimum(partial + weight + lift, CODES_12 - 1)], times[index])
         lower = np.stack([lower, np.maximum(lower, edge)], axis=2).reshape(draws, -1)
         upper = np.stack([np.minimum(upper, edge), upper], axis=2).reshape(draws, -1)
         partial = np.stack([partial, partial + weight], axis=1).reshape(-1)
@@ -499,10 +502,10 @@ def convert(converter, vin, rng, wide=True, errors=None):
     return code
 
 
-def convert_12bit(converter, vin, rng, errors=None, weights=WEIGHTS_12):
+def convert_12bit(converter, vin, rng, errors=None, weights=WEIGHTS_12, lifts=LIFTS_12):
     """12-bit conversions: each trial keeps its weight when the held input is at or
-    above min(partial + weight, 4095), and the code is the clipped sum of the kept
-    weights. The sum is never negative, so the clip at 0 holds by construction."""
+    above min(partial + weight + lift, 4095), and the code is the clipped sum of the
+    kept weights. The sum is never negative, so the clip at 0 holds by construction."""
     kt = BOLTZMANN * converter.temperature_k
     vin = np.asarray(vin, dtype=float)
     sampled = vin + rng.normal(0.0, math.sqrt(kt / converter.parameters["hold_f"]), vin.shape)
@@ -511,8 +514,8 @@ def convert_12bit(converter, vin, rng, errors=None, weights=WEIGHTS_12):
     times = trial_times_12bit(len(weights))
 
     partial = np.zeros(vin.shape, dtype=int)
-    for index, weight in enumerate(weights):
-        trial = np.minimum(partial + weight, CODES_12 - 1)
+    for index, (weight, lift) in enumerate(zip(weights, lifts)):
+        trial = np.minimum(partial + weight + lift, CODES_12 - 1)
         level = converter.levels_12bit(trial, errors)[0]
         held = converter.held_value(sampled, times[index])
         noise = rng.normal(0.0, decision_noise, vin.shape)

@@ -169,7 +169,24 @@ class ThreeStep(unittest.TestCase):
         rng = np.random.default_rng(1)
         self.assertEqual(model.convert_12bit(converter, vin, rng)[0], 2049)
         binary = tuple(1 << bit for bit in range(11, -1, -1))
-        self.assertEqual(model.convert_12bit(converter, vin, rng, weights=binary)[0], 2047)
+        self.assertEqual(model.convert_12bit(converter, vin, rng, weights=binary,
+                                             lifts=(0,) * 12)[0], 2047)
+
+    def test_lifted_trials_recover_falling_drift(self):
+        # The held input falls by 2 LSB from the first to the last strobe and reads
+        # 2048.9 LSB at the first. The MSB trial compares 2050 and drops its weight,
+        # and the code is 2046, the held input at the last strobe. Without the lift
+        # the MSB is kept and the code stays 2048.
+        parameters = ideal_parameters()
+        parameters["temperature_c"] = -273.15
+        times = model.trial_times_12bit()
+        drift = -2 * self.lsb / (times[-1] - times[0])
+        parameters["droop_v_per_s"] = [drift] * 3
+        converter = model.Converter(parameters)
+        vin = np.array([2048.9 * self.lsb - drift * times[0]])
+        rng = np.random.default_rng(1)
+        self.assertEqual(model.convert_12bit(converter, vin, rng)[0], 2046)
+        self.assertEqual(model.convert_12bit(converter, vin, rng, lifts=(0,) * 13)[0], 2048)
 
     def test_clipped_code(self):
         parameters = ideal_parameters()
