@@ -594,3 +594,54 @@ tail off in both the last track clock and the sample clock, and the logic bench 
 with it. word_on_rising_edge now clocks w on the rising edge of clk, and the bench fails with it
 on 13086 changes of w off the falling edge. Both results come from `bash benches/logic.sh` on
 scratch copies with each patch applied.
+
+## 52 Three-step parameters read across the comparator's crossover
+
+The first three-step level run of the model held the comparator input at mid-scale, as the 10-bit
+run does. The 16C step that gives the model the capacitance of the compared step (code 2112 over
+code 64) then rose from 8 mV to 6 mV above the input. As the input pair crossed over, the
+preamplifier's swing pulled vdac 0.58 mV lower at typ, and the model counted that as array
+capacitance. Its 12-bit carries came out below the transistor carries by 0.34 LSB (127-128) and
+0.24 LSB (2047-2048) at typ, and by 0.33 to 0.37 LSB at fast. The three-step run now holds the
+input at the reference, above every level that the parameters and carries use, so the pair is
+steered the same way at every strobe. A hand run of the three-step deck at typ then gave a carry
+error of 0.06 LSB, and the transistor carries moved by at most 0.015 LSB between the two inputs.
+An input at each code's own level, as in conversion, moved the step-2 zero level by 150 uV, and
+parameters taken from codes at different inputs then missed by 0.41 LSB.
+
+The first code after the operating point reads its cleared step at -84 uV, against -161 uV for
+every later code 0 at typ, and its first shared step 30 uV higher, so the three-step run starts
+with a lead-in code that the model does not use. In the 10-bit run the same first code moves the
+shared step by only 2.6 uV (carry error 0.1185 against 0.1175 LSB with a lead-in), so that run is
+left as it is.
+
+## 53 Collapsed steps in the model's three-step run at fast
+
+With the input at the reference, the three-step run stopped at fast (ff, 1.32 V, 85 C) with
+"timestep too small" at node vdd, 2.7 ns after the share edge of step 1 of code 4095, where the
+comparator's tail is off. With a 1 ns largest step it stopped at the same point of code 2112.
+With 0.5 ns it ran through (hand runs on copies of the fast run folder), and the model bench then
+completed at every corner, the three-step run taking 80 s at fast in place of 55 s.
+
+## 54 The redundant trial and a falling hold
+
+The repeated weight-4 trial recovers a weight dropped early when the held value later rises, but
+the search only adds weights, so a weight kept early stays kept when the held value falls. On an
+ideal array in the model at -9.2 V/s, 13 trials left 15 codes missing, and at fast, 1.08 V, where
+th gives +11.3, -7.5 and -20.9 V/s at 0.05, 0.25 and 0.45 V, the nominal array missed 96 codes
+(model bench at fast on the first three-step model). Trials 0 to 9 now compare 2 LSB above their
+level and still add only their weight, so the last three trials correct a held value that moves
+by up to 2 LSB either way before them. In the model this left no missing code on an ideal array at
++-9.2 and +-18 V/s, and with the fast 1.08 V drift the missing codes fell from 117 to 0. The
+logic, its bench's reference search and the model take the lift together, and the logic bench
+holds a falling case (2048.6 LSB at the sample, 1.3 LSB lower at the last strobe, code 2047) that
+fails without it.
+
+## 55 12-bit yield of the modelled array
+
+Before the resized Ct, the modelled array missed INL within 1 LSB with no mismatch drawn (nominal
+INL 1.63, 1.10 and 3.07 LSB at typ, slow and fast, at 1.08 V), from carries of +0.69 to +0.83 LSB
+at typ and +1.33 to +1.49 at fast that repeat every 128 codes, and its 12-bit yield was 0, 18.4
+and 0 %. The same 1000 draws on an ideal three-step array give 88.7 %, and 99 % needs 290 um2 per
+unit (sigma 0.059 %), found by bisection with the draws scaled as 1/sqrt(area). The model prints
+that area as ideal_array_area_for_99pct_12bit_um2.
