@@ -20,6 +20,7 @@ VIAS = ["Via1", "Via2", "Via3", "Via4"]
 # Array geometry (um)
 # ----------------------------------------------------------------------------
 UNIT = 10.0                # MIM side, 151.6 fF
+CT_LENGTH = 10.065         # Ct, 10 um wide, 1 fF over a unit for the 12-bit carries
 RIM_X = 2.3                # bottom plate beyond the MIM at the sides, over the lines
 RIM_Y = 0.6                # and at the top and bottom (MIM.c)
 GAP = 0.6                  # Metal5 space of wide plates (M5.f)
@@ -93,6 +94,7 @@ def stack(x, y, high="Metal5"):
 # Kit cells, one variant each
 # ----------------------------------------------------------------------------
 unit_cell = layout.create_cell("cmim", "SG13_dev", {"w": "10u", "l": "10u"})
+ct_cell = layout.create_cell("cmim", "SG13_dev", {"w": "10u", "l": f"{CT_LENGTH:g}u"})
 s2_cell = layout.create_cell("nmos", "SG13_dev", {"w": "0.6u", "l": "0.13u", "ng": "1"})
 switch_cell = layout.create_cell("nmos", "SG13_dev", {"w": "0.5u", "l": "0.13u", "ng": "1"})
 resistor_cell = layout.create_cell("rppd", "SG13_dev", {"w": "0.5u", "l": "4.6u", "b": "0"})
@@ -120,7 +122,8 @@ def origin(row, column):
     x, y = along(column, PX, RIM_X, "W", "E"), along(row, PY, RIM_Y, "S", "N")
     token = kind.get((row, column))
     if token == "T":
-        y -= CT_SHIFT
+        # Ct grows downwards, so that its top edge and the switches beside it stay
+        y -= CT_SHIFT + CT_LENGTH - UNIT
     if token == "D":
         x += DUMMY_SHIFT[0] if column > 2 else -DUMMY_SHIFT[0]
         y += DUMMY_SHIFT[1] if row > 2 else -DUMMY_SHIFT[1]
@@ -129,11 +132,15 @@ def origin(row, column):
     return x, y
 
 
+def length(position):
+    return CT_LENGTH if kind.get(position) == "T" else UNIT
+
+
 for position in list(kind) + ring:
-    place(unit_cell, *origin(*position))
+    place(ct_cell if kind.get(position) == "T" else unit_cell, *origin(*position))
 for position in kind:
     x, y = origin(*position)
-    box("Metal5", x - RIM_X, y - RIM_Y, x + UNIT + RIM_X, y + UNIT + RIM_Y)
+    box("Metal5", x - RIM_X, y - RIM_Y, x + UNIT + RIM_X, y + length(position) + RIM_Y)
 
 
 def dummy_tie(x, y, direction):
@@ -185,9 +192,10 @@ for (row, column), token in kind.items():
 # ones at the top, where vdac leaves.
 def covered(row, column, step):
     """Edge of a unit's top metal above (step 1) or below (step -1) its MIM."""
-    y = origin(row, column)[1] + UNIT / 2
+    half = length((row, column)) / 2
+    y = origin(row, column)[1] + half
     joined = kind[row, column] in NETS and kind.get((row + step, column)) in NETS
-    return y + step * (UNIT / 2 + RIM_Y + (GAP / 2 if joined else 0))
+    return y + step * (half + RIM_Y + (GAP / 2 if joined else 0))
 
 
 for (row, column), token in kind.items():
@@ -263,10 +271,10 @@ for net, right in span.items():
 # x from the east edge of Ct's bottom plate
 ct_x, ct_y = origin(0, 5)
 ex = ct_x + UNIT + RIM_X
-ct_top_y = ct_y + UNIT + RIM_Y - ARM / 2      # ct_top, level with Ct's top metal
+ct_top_y = ct_y + CT_LENGTH + RIM_Y - ARM / 2 # ct_top, level with Ct's top metal
 vdac_y = PY - RIM_Y + ARM / 2                 # vdac, level with the column above Ct
 s2_y = (ct_top_y + vdac_y) / 2
-bot_y = ct_y + 1.0                            # ct_bot
+bot_y = ct_y + CT_LENGTH - UNIT + 1.0         # ct_bot
 via_x = ex + 0.91
 
 # ct_top and vdac: stubs from Ct's top metal and from the column above,

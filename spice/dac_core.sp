@@ -54,8 +54,11 @@ XC0_1   vdac bp0 cap_cmim w=10u l=10u
 * ----------------------------------------------------------------------------
 * Terminating branch
 * ----------------------------------------------------------------------------
-* Ct sits at the edge of the array next to S2, which keeps ct_top short.
-XCt      ct_top ct_bot cap_cmim w=10u l=10u
+* Ct sits at the edge of the array next to S2, which keeps ct_top short. Its
+* length is set from the dac bench's three-step carries at 127-128 and
+* 2047-2048 on the extracted core, at ss and ff. The held ratio, not q - c,
+* sets those carries, and each fF on Ct moves them by -0.8 LSB (12-bit).
+XCt      ct_top ct_bot cap_cmim w=10u l=10.065u                  $ 1 fF over a unit, centres the 12-bit carries
 
 * R(S2) + R(S1) + R(dummy) equals the unit driver (about 6.2 kohm at tt, the mean
 * of its pull-up and pull-down) with the switches at mid-scale, which cancels the

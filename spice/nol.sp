@@ -73,8 +73,60 @@ XMo2p1  o2x     ph2     vdd vdd sg13_lv_pmos w=2u    l=0.13u ng=1
 XMo2p2  o2      clear   o2x vdd sg13_lv_pmos w=2u    l=0.13u ng=1
 XMo2n1  o2      ph2     vss vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 XMo2n2  o2      clear   vss vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XMs2p   s2      o2      vdd vdd sg13_lv_pmos w=2u    l=0.13u ng=1   $ S2 gate
-XMs2n   s2      o2      vss vss sg13_lv_nmos w=1u    l=0.13u ng=1
+XMs2p   s2on    o2      vdd vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+XMs2n   s2on    o2      vss vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+
+* ----------------------------------------------------------------------------
+* S2 gate below vss while Ct is held
+* ----------------------------------------------------------------------------
+* S2 sees up to 0.48 V for a whole reset clock while Ct holds its charge,
+* and at ff, 85 C an off NMOS with its gate at the source leaks about 1 nA
+* per um. Its gate goes to vneg, -0.10 to -0.15 V under load, which cuts that
+* by more than a decade. The level shifter and the output inverter work
+* between vdd and vneg, and vdd - vneg stays below 1.18 vdd.
+XMlsap  sa      s2on    vdd vdd   sg13_lv_pmos w=1u    l=0.13u ng=1
+XMlsbp  sb      o2      vdd vdd   sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ narrow, it leaks onto vneg while Ct is held
+XMlsan  sa      s2on    sax vneg  sg13_lv_nmos w=0.15u l=0.13u ng=1   $ input-gated, little current while sa flips
+XMlsan2 sax     sb      vneg vneg sg13_lv_nmos w=0.15u l=0.13u ng=1   $ short, a long one leaks more at ff
+XMlsbn  sb      o2      sbx vneg  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMlsbn2 sbx     sa      vneg vneg sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMs2op  s2      sa      vdd vdd   sg13_lv_pmos w=1u    l=0.13u ng=1   $ S2 gate, narrow for the same reason
+XMs2on  s2      sa      vneg vneg sg13_lv_nmos w=0.6u  l=0.13u ng=1
+
+* The NMOS devices at vneg sit in an isolated p-well tied to vneg, so that no
+* n+ junction below vss faces the substrate. The n-isolation is tied to vss,
+* not vdd as in th, which reverses the well junction by -vneg alone. With it
+* at vdd the dac bench's operating point went to NaN at ss, 0 C.
+Xiso    vneg    vss     vss isolbox w=6u l=5u                         $ five small devices and a well tie
+
+* ----------------------------------------------------------------------------
+* S2 gate rail vneg = -k vdd
+* ----------------------------------------------------------------------------
+* The same switched ratio pump as the hold-gate rail of th, at its ratio
+* k = 0.18. Each S2 turn-off puts about 11 fC of the s2 route onto vneg, and
+* th's pump size left the S2 gate at only -0.05 V in hold at ff, 85 C, so the
+* pump capacitors are twice th's.
+XMkickp kick    clk     vdd vdd sg13_lv_pmos w=0.3u  l=2u    ng=1   $ slow kick edge, as th's
+XMkickn kick    clk     vss vss sg13_lv_nmos w=0.15u l=2u    ng=1
+XMclkbp clkb    clk     vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMclkbn clkb    clk     vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMxp    x       clk     vdd vdd sg13_lv_pmos w=0.3u  l=0.26u ng=1   $ rises ahead of kick, falls slowly
+XMxn    x       clk     vss vss sg13_lv_nmos w=0.15u l=1u    ng=1
+XMyp    y       clkb    vdd vdd sg13_lv_pmos w=0.3u  l=0.26u ng=1
+XMyn    y       clkb    vss vss sg13_lv_nmos w=0.15u l=1u    ng=1
+
+* pump switch gates, kicked below vss, never on together
+XCx     px      x       cap_cmim w=3u l=3u
+XCy     py      y       cap_cmim w=3u l=3u
+XMcx    vss     vss     px  vss sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMcy    vss     vss     py  vss sg13_lv_pmos w=0.3u  l=0.13u ng=1
+
+XCpump  pump    kick    cap_cmim w=5u l=5u                            $ 38 fF
+XCdiv   pump    vss     cap_cmim w=10.7u l=10.7u                      $ 173 fF, sets k
+XMrst2  vss     py      pump vss sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMpass  vneg    px      pump vss sg13_lv_pmos w=0.5u l=0.13u ng=1
+XCstore vneg    vss     cap_cmim w=10u l=10u                          $ 150 fF, holds vneg through each S2 turn-off
+XMkeep  vss     vss     vneg vss sg13_lv_pmos w=0.15u l=0.13u ng=1    $ bounds vneg from above at power-up
 
 * ----------------------------------------------------------------------------
 * Drive enable
@@ -105,10 +157,16 @@ XMlcn   lclk    l1      vss vss sg13_lv_nmos w=1u    l=0.13u ng=1
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-* The block is about 20 x 12 um. Each output runs from its driver to the
-* block's edge, and the routes beyond it are in routes.sp.
+* The block is about 35 x 25 um with the S2 rail. Each output runs from its
+* driver to the block's edge, and the routes beyond it are in routes.sp.
 Cwire_s1    s1    vss 0.9f     $ estimate, 10 um Metal1
 Cwire_s2    s2    vss 0.9f     $ estimate, 10 um Metal1
+Cwire_vneg  vneg  vss 1.8f     $ estimate, 20 um Metal1, pump to the shifter and the S2 driver
+Cwire_pump  pump  vss 0.9f     $ estimate, 10 um Metal1
+Cwire_sa    sa    vss 0.4f     $ estimate, 5 um Metal1
+Cwire_sb    sb    vss 0.4f     $ estimate, 5 um Metal1
+Cwire_px    px    vss 0.4f     $ estimate, 5 um Metal1
+Cwire_py    py    vss 0.4f     $ estimate, 5 um Metal1
 Cwire_rst   rst   vss 1.3f     $ estimate, 15 um Metal1, with the ok1 and e1 gates
 Cwire_en    en    vss 0.9f     $ estimate, 10 um Metal1
 Cwire_lclk  lclk  vss 0.9f     $ estimate, 10 um Metal1
