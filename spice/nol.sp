@@ -81,8 +81,8 @@ XMs2n   s2on    o2      vss vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 * ----------------------------------------------------------------------------
 * S2 sees up to 0.48 V for a whole reset clock while Ct holds its charge,
 * and at ff, 85 C an off NMOS with its gate at the source leaks about 1 nA
-* per um. Its gate goes to vneg, -0.10 to -0.15 V under load, which cuts that
-* by more than a decade. The level shifter and the output inverter work
+* per um. Its gate goes to vneg, about -0.15 V while Ct is held, which cuts
+* that by more than a decade. The level shifter and the output inverter work
 * between vdd and vneg, and vdd - vneg stays below 1.18 vdd.
 XMlsap  sa      s2on    vdd vdd   sg13_lv_pmos w=1u    l=0.13u ng=1
 XMlsbp  sb      o2      vdd vdd   sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ narrow, it leaks onto vneg while Ct is held
@@ -96,7 +96,7 @@ XMs2on  s2      sa      vneg vneg sg13_lv_nmos w=0.6u  l=0.13u ng=1
 * The NMOS devices at vneg sit in an isolated p-well tied to vneg, so that no
 * n+ junction below vss faces the substrate. The n-isolation is tied to vss,
 * not vdd as in th, which reverses the well junction by -vneg alone. With it
-* at vdd the dac bench's operating point went to NaN at ss, 0 C.
+* at vdd the dac bench's operating point at ss, 1.08 V, 0 C went to NaN.
 Xiso    vneg    vss     vss isolbox w=6u l=5u                         $ five small devices and a well tie
 
 * ----------------------------------------------------------------------------
