@@ -645,3 +645,68 @@ at typ and +1.33 to +1.49 at fast that repeat every 128 codes, and its 12-bit yi
 and 0 %. The same 1000 draws on an ideal three-step array give 88.7 %, and 99 % needs 290 um2 per
 unit (sigma 0.059 %), found by bisection with the draws scaled as 1/sqrt(area). The model prints
 that area as ideal_array_area_for_99pct_12bit_um2.
+
+## 56 S2 leakage while Ct is held
+
+The dac bench now builds the 12-bit levels 0, 127, 128, 2047, 2048 and 4095 as three-step levels
+and takes the carries 127-128 and 2047-2048 on the endpoint line of codes 0 and 4095. With the
+drawn core as it was (Ct 10 x 10 um, S2 gate at vss in hold) the 12-bit carries read +0.74 and
++0.86 LSB at typ and +1.49 and +1.62 LSB at fast (12-bit LSB), and the 10-bit carries 0.18 and
+0.20 LSB at typ and 0.36 and 0.39 LSB at fast (decks written by `signoff sim signoff/spidra.toml
+dac` and run by hand with the previous nol in the cells file, extracted dac_core). The fast
+corner sits about 0.9 LSB above the others, and a single Ct cannot bring every corner within
+0.6 LSB.
+
+At ff, 85 C an off NMOS leaks about 1 nA per um with its gate at its source, and S2 has up to
+0.48 V across it for the whole reset clock in which Ct holds its charge. nol now drives S2's gate
+from a level shifter and an inverter between vdd and a local rail vneg, made by a switched ratio
+pump of the kind th uses (k = 0.18), with the NMOS devices at vneg in an isolated p-well. With
+th's pump capacitors (20 and 86 fF) the S2 gate sat at -0.05 V in hold at fast: each S2 turn-off
+puts about 11 fC of the s2 route onto vneg, and the off PMOS devices at vdd (the 2 um output
+inverter and the 1 um shifter pull-up) leaked about 9 nA onto it, so vneg rose by 14 mV over one
+reset clock. The 12-bit carries at fast went to +1.16 and +1.30 LSB. Pump capacitors twice th's
+(38 and 173 fF), a 1 um output PMOS, a 0.5 um shifter pull-up and a 0.6 um output NMOS hold the
+gate at -0.15 V through the hold at every corner, and the fast carries fell to +1.07 and +1.21
+LSB. Going from 0 to -0.05 V took 0.32 LSB off the fast carries and from -0.05 to -0.15 V only
+0.09 LSB more, so the rest of the fast corner's excess is not S2's channel leakage.
+
+S1 opens 3.6 ns before S2 and S2 3.0 ns before SRST closes at ss, 1.08 V, 0 C (gates through
+0.3 V, hand run of the slow deck with added measures), so the extra stages did not close the
+phase gaps of note 9. The largest vdd - vneg over the bench is 1.41 V at typ, 1.27 V at slow
+and 1.55 V at fast (s2_rail_span_v).
+
+## 57 Operating point of the dac bench with the S2 rail
+
+The first dac bench run with the rail at ss, 0 C went to NaN at its operating point. Runs of that
+deck cut to 20 ns located it: with nol's isolbox taken out the point converged, and with the
+previous nol it converged too. With the n-isolation on vss in place of vdd, which still reverses
+the well junction by -vneg, the point converged at 1.08 V but not at 1.0 V (the slow run of the
+1.0 V row). vneg reaches DC only through junctions and the keep device, as th's rails do (notes
+28 and 41), and th's decks avoid the operating point by starting from a dead supply. The dac
+bench instead holds vneg at 0 V for its operating point (`.ic`), as the rail is before its pump
+has run, and the pump takes it to -0.157 V within 300 ns at slow, before the first level.
+
+## 58 Ct from the three-step carries
+
+Ct was sized from the dac bench's 12-bit carries at slow and fast on the extracted core, as the
+review of the 12-bit mode asks, and not from q - c, which reads +0.020 to +0.022 and would make
+Ct smaller. A copy of the fast deck with Ct drawn 10.2 um long in the extracted netlist (+3.0 fF)
+moved the 12-bit carries from +1.16 and +1.30 to -1.29 and -1.13 LSB and the 10-bit carries
+from +0.26 and +0.29 to -0.33 and -0.29 LSB, so each fF on Ct moves the 12-bit carries by about
+-0.8 LSB and the 10-bit carries by about -0.2 LSB. With the rail of section 56 the 12-bit carries
+of Ct at 10 um spanned +0.43 (slow, 127-128) to +1.21 LSB (fast, 2047-2048), whose middle needs
+about 1 fF more. Ct is now 10 um by 10.065 um, drawn 65 nm longer downwards so that its top edge
+and the switches beside it stay, and LVS, DRC and the kit-rule script pass on the new core.
+
+The following table holds the carries of the final core (`signoff sim signoff/spidra.toml dac
+--corner CORNER`, extracted dac_core with nol, dac_drv and cmp as schematics).
+
+| Corner | 31-32 | 511-512 | 127-128 | 2047-2048 | S2 gate in hold | vdd - vneg, largest |
+|--------|-------|---------|---------|-----------|-----------------|---------------------|
+| typ    | -0.029 | -0.003 | -0.121 | +0.012 | -0.161 V | 1.414 V |
+| slow   | -0.087 | -0.062 | -0.363 | -0.244 | -0.150 V | 1.271 V |
+| fast   | +0.064 | +0.092 | +0.269 | +0.408 | -0.151 V | 1.545 V |
+
+The 10-bit carries are in 10-bit LSB and the 12-bit carries in 12-bit LSB. The spread of the
+12-bit carries over the corners is 0.77 LSB, of which S2's channel leakage now holds little
+(section 56).
