@@ -5,7 +5,7 @@ Spidra adc_startup: first conversions after power-up
 
 .include $ROOT/benches/adc_dut.inc
 .param vdd=1.2 vref=0.5
-.param lsb='vref/1024' lsb5='vref/32'
+.param lsb='vref/1024' lsb5='vref/32' lsb12='vref/4096'
 .param tramp=2u tck=250n
 
 * ----------------------------------------------------------------------------
@@ -23,15 +23,15 @@ Vrst  rst_s  vdd_s 0
 * ----------------------------------------------------------------------------
 * Mode and input
 * ----------------------------------------------------------------------------
-* Frame 0 is 10-bit and converts code 200. The mode falls during frame 0, so
-* frame 1 is 5-bit and converts code 21. It rises again during frame 1, and
-* frames 2 and 3 convert inputs next to the first and last transitions, which
-* place the converter's own endpoint line. Each input arrives during the
-* conversion before.
-.param f0=1.625u f1='f0+16u' f2='f1+4u' f3='f2+16u'
-Vmode1 mode1_s 0 0
-Vmode0 mode0_s 0 pwl(0 0 {tramp} {vdd} 9u {vdd} 9.001u 0 {f1+2u} 0 {f1+2.001u} {vdd})
-Vin   vin_s  0 pwl(0 {200.5*lsb} 12u {200.5*lsb} 12.001u {21.5*lsb5}
+* Frame 0 is 12-bit and converts code 800. The mode falls to 5-bit during frame
+* 0, so frame 1 converts code 21. It goes to 10-bit during frame 1, and frames 2
+* and 3 convert inputs next to the first and last transitions, which place the
+* converter's own endpoint line. Each input arrives during the conversion
+* before.
+.param f0=1.625u f1='f0+24u' f2='f1+4u' f3='f2+16u'
+Vmode1 mode1_s 0 pwl(0 0 {tramp} {vdd} 15u {vdd} 15.001u 0)
+Vmode0 mode0_s 0 pwl(0 0 {f1+2u} 0 {f1+2.001u} {vdd})
+Vin   vin_s  0 pwl(0 {800.5*lsb12} 16u {800.5*lsb12} 16.001u {21.5*lsb5}
 + {f1+2.5u} {21.5*lsb5} {f1+2.501u} {1.0*lsb}
 + {f2+10u}  {1.0*lsb}   {f2+10.001u} {1023.0*lsb})
 
@@ -39,14 +39,14 @@ Vin   vin_s  0 pwl(0 {200.5*lsb} 12u {200.5*lsb} 12.001u {21.5*lsb5}
 .csparam f2={f2} f3={f3} tck={tck} lsb={lsb} tstop={tstop}
 
 .control
-save v(code) v(valid) v(vin_s) v(xadc.vhold) v(xadc.vdac)
+save v(code) v(code12) v(valid) v(vin_s) v(xadc.vhold) v(xadc.vdac)
 * Every node starts at 0 V with the supplies, so the run skips the operating
 * point. ngspice reached that point only through its transient fallback, as the
 * hold-gate rail and Ct float behind capacitors and junctions in a dead circuit.
 tran 5n $&tstop uic
 
 * results, read while valid falls and data still holds
-meas tran first_10bit find v(code) when v(valid)=0.5 fall=1
+meas tran first_12bit find v(code12) when v(valid)=0.5 fall=1
 meas tran first_5bit  find v(code) when v(valid)=0.5 fall=2
 
 * line through the ends, from frames 2 and 3
@@ -59,12 +59,12 @@ let sample_clock = 23
 let strobe_clock = 63
 .include $ROOT/benches/endpoints.ctl
 
-* A 10-bit result counts as wrong more than 1 LSB from its code on the endpoint
-* line, as the code rows allow, and a 5-bit result unless it is exact.
-let line_200 = m_low + floor((200.5 * lsb - edge_low) / step_v)
-let wrong_conversions = (abs(first_10bit - line_200) gt 1.5) + (abs(first_5bit - 21 * 32) gt 0.5)
+* A 12-bit result counts as wrong more than 4 LSB (12-bit), one 10-bit LSB, from
+* its code on the endpoint line, and a 5-bit result unless it is exact.
+let line12_800 = 4 * m_low + floor((800.5 * lsb / 4 - edge_low) / (step_v / 4))
+let wrong_conversions = (abs(first_12bit - line12_800) gt 4.5) + (abs(first_5bit - 21 * 32) gt 0.5)
 
-print first_10bit line_200 first_5bit gain_error_pct
+print first_12bit line12_800 first_5bit gain_error_pct
 print wrong_conversions
 .endc
 .end

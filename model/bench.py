@@ -261,6 +261,7 @@ def measure(runner, environment):
         "temperature_c":            float(environment["SIGNOFF_TEMP"]),
         "unit_f":                   unit,
         "unit_area_um2":            array["unit_area_um2"],
+        "ct_area_um2":              array["ct_area_um2"],
         "mismatch_coefficient":     coefficient,
         "group_wiring_f":           array["group_wiring_f"],
         "coupling_f":               array["coupling_f"],

@@ -87,6 +87,7 @@ def read_array(netlist_text):
     coupling = 0.0
     areas = set()
     terminating = 0
+    ct_area = None
 
     for words in lines:
         element = words[0].lower()
@@ -95,11 +96,13 @@ def read_array(netlist_text):
             width, length = instance_size(words)
             if nodes == ["vss", "vss"]:
                 continue
-            areas.add(round(width * length * 1e12, 6))
+            area = round(width * length * 1e12, 6)
             if nodes[0] == "vdac" and re.fullmatch(r"bp[0-4]", nodes[1]):
                 counts[int(nodes[1][2])] += 1
+                areas.add(area)
             elif nodes == ["ct_top", "ct_bot"]:
                 terminating += 1
+                ct_area = area
             else:
                 raise ModelError(f"capacitor {words[0]} on {nodes} is not a unit of the array")
         elif element.startswith("c") and len(words) > 3:
@@ -115,8 +118,8 @@ def read_array(netlist_text):
         raise ModelError(f"array groups {list(counts)} and {terminating} Ct, expected 1 2 4 8 16 and 1")
     if len(areas) != 1:
         raise ModelError(f"units of unequal area {sorted(areas)}")
-    return {"unit_area_um2": areas.pop(), "group_wiring_f": wiring.tolist(),
-            "coupling_f": coupling}
+    return {"unit_area_um2": areas.pop(), "ct_area_um2": ct_area,
+            "group_wiring_f": wiring.tolist(), "coupling_f": coupling}
 
 
 def read_hold_capacitor(netlist_text):
@@ -146,6 +149,7 @@ PARAMETERS = {
     "temperature_c":            "temperature",
     "unit_f":                   "unit capacitance, ac run",
     "unit_area_um2":            "unit area, netlist",
+    "ct_area_um2":              "Ct area, netlist",
     "mismatch_coefficient":     "sigma(dC/C) sqrt(um2), kit",
     "group_wiring_f":           "bp to vdac wiring per group, netlist",
     "coupling_f":               "ct_top to vdac wiring, netlist",
@@ -186,7 +190,7 @@ def load_parameters(path):
                       ("step_offset_v", 3)):
         if len(np.atleast_1d(parameters[key])) != size:
             raise ModelError(f"parameter {key} needs {size} values")
-    for key in ("unit_f", "unit_area_um2", "total_f", "hold_f", "vref_v", "step_total_f"):
+    for key in ("unit_f", "unit_area_um2", "ct_area_um2", "total_f", "hold_f", "vref_v", "step_total_f"):
         if np.any(np.asarray(parameters[key]) <= 0):
             raise ModelError(f"parameter {key} must be positive")
     return parameters
@@ -199,7 +203,8 @@ def ideal_array(parameters):
     ideal.update(group_wiring_f=[0.0] * 5, coupling_f=0.0, total_f=UNITS * unit,
                  held_ratio=1 / UNITS, first_offset_v=0.0, second_offset_v=0.0,
                  pedestal_v=[0.0] * 3, droop_v_per_s=[0.0] * 3, step_total_f=[UNITS * unit] * 3,
-                 step_held_ratio=[1 / UNITS] * 2, step_offset_v=[0.0] * 3)
+                 step_held_ratio=[1 / UNITS] * 2, step_offset_v=[0.0] * 3,
+                 ct_area_um2=parameters["unit_area_um2"])
     return ideal
 
 
@@ -236,6 +241,7 @@ class Converter:
         self.first_offset = parameters["first_offset_v"]
         self.second_offset = parameters["second_offset_v"]
         self.sigma = parameters["mismatch_coefficient"] / math.sqrt(parameters["unit_area_um2"])
+        self.ct_scale = parameters["ct_area_um2"] / parameters["unit_area_um2"]
         self.temperature_k = parameters["temperature_c"] + 273.15
 
         inputs = np.asarray(parameters["sample_inputs_v"], dtype=float)
@@ -254,7 +260,15 @@ class Converter:
     def draw_errors(self, draws, seed):
         """Relative error of every unit, 31 array units then Ct, one row a draw."""
         rng = np.random.default_rng(seed)
-        return rng.normal(0.0, self.sigma, size=(draws, UNITS))
+        errors = rng.normal(0.0, self.sigma, size=(draws, UNITS))
+        errors[:, -1] /= math.sqrt(self.ct_scale)
+        return errors
+
+    def absolute_errors(self, errors):
+        """Capacitance error of every unit, Ct scaled by its own area."""
+        absolute = self.unit * np.atleast_2d(errors).astype(float)
+        absolute[:, -1] *= self.ct_scale
+        return absolute
 
     def capacitances(self, errors=None):
         """Group capacitances, total and held ratio for each draw."""
@@ -264,8 +278,9 @@ class Converter:
         bounds = np.concatenate(([0], np.cumsum(GROUP_UNITS)))
         groups = np.stack([self.unit * (GROUP_UNITS[g] + errors[:, bounds[g]:bounds[g + 1]].sum(axis=1))
                            + self.wiring[g] for g in range(5)], axis=1)
-        total = self.total + self.unit * errors.sum(axis=1)
-        held = (self.held * self.total + self.unit * errors[:, -1]) / total
+        absolute = self.absolute_errors(errors)
+        total = self.total + absolute.sum(axis=1)
+        held = (self.held * self.total + absolute[:, -1]) / total
         return groups, total, held
 
     def levels(self, codes, errors=None, wide=True):
@@ -284,9 +299,10 @@ class Converter:
         if errors is None:
             errors = np.zeros((1, UNITS))
         errors = np.atleast_2d(errors)
-        spread = self.unit * errors.sum(axis=1)
+        absolute = self.absolute_errors(errors)
+        spread = absolute.sum(axis=1)
         totals = [total + spread for total in self.parameters["step_total_f"]]
-        held = [(ratio * total + self.unit * errors[:, -1]) / totals[step + 1]
+        held = [(ratio * total + absolute[:, -1]) / totals[step + 1]
                 for step, (ratio, total) in enumerate(zip(self.parameters["step_held_ratio"],
                                                           self.parameters["step_total_f"][1:]))]
         return groups, totals, held

@@ -311,6 +311,11 @@ class Inputs(unittest.TestCase):
         width, length = model.read_hold_capacitor((CASES / "array.spice").read_text())
         self.assertAlmostEqual(width * length, (32e-6) ** 2)
 
+    def test_ct_of_its_own_area(self):
+        array = model.read_array((CASES / "array_long_ct.spice").read_text())
+        self.assertEqual(array["unit_area_um2"], 100.0)
+        self.assertAlmostEqual(array["ct_area_um2"], 100.65)
+
     def test_faulty_arrays(self):
         for name in ("array_missing_unit.spice", "array_garbled_value.spice",
                      "array_unequal_unit.spice", "array_unclosed.spice"):

@@ -47,6 +47,9 @@ variants = {
     "array_unequal_unit.spice": ("1C unit drawn 10 x 12 um",
                                  [line.replace("l=10u", "l=12u") if line.startswith("XC0_1 ") else line
                                   for line in lines]),
+    "array_long_ct.spice": ("Ct drawn 10 x 10.065 um, its own area",
+                            [line.replace("l=10u", "l=10.065u") if line.startswith("XCt ") else line
+                             for line in lines]),
     "array_unclosed.spice": ("dac_core without its .ends",
                              [line for line in lines if line != ".ends dac_core"]),
 }
