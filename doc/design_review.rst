@@ -316,3 +316,57 @@ brackets are the review's own.
      - noise and own rows noise_boost and power_gated, cmp_noise printing the flicker, white and
        latch terms in both settings, decisions and preamp_stability in both settings, and the
        logic bench for bias_en and boost.
+
+6 Review of the 12-bit mode
+===========================
+
+The plan of the 12-bit three-step mode was reviewed before design work, and the model then found
+one more fault in its fix of the hold drift. The findings are listed in the following table.
+Numbers in brackets are the review's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29 (20)
+     - At ff, 1.08 V, 85 C the hold drift of about 9 V/s moves vhold by 1.2 LSB between the MSB
+       decision and the last trial, and a plain binary search loses code 2047.
+     - serious
+     - 13 trials, the weight-4 trial taken twice, and the code the clipped sum of the kept
+       weights. Its six clocks come from tracking, which keeps 17 clocks.
+     - The logic bench (a rising hold that only the second weight-4 trial recovers), adc12 at
+       every corner, and the model's 12-bit yield and SNDR with the drift at the 12-bit strobe
+       times.
+   * - 30
+     - The search of row 29 only adds weights, so a weight kept early stays kept when the held
+       value later falls. The model with th's drift at fast, 1.08 V (+11.3, -7.5 and -20.9 V/s
+       at 0.05, 0.25 and 0.45 V) missed 96 codes on the nominal array.
+     - serious
+     - Trials 0 to 9 compare 2 LSB above their level and add only their weight, so the last
+       three trials correct a held value that moves by up to 2 LSB either way (note 54).
+     - The logic bench (a falling hold, 2048.6 LSB at the sample, code 2047), the model's
+       known-answer test of a falling hold, and model_yield_12bit.
+   * - 31 (22)
+     - Sizing Ct from q - c would have made it about 2.5 fF smaller and moved every 12-bit carry
+       by about 2 LSB, and about half of the fast corner's loss of held charge was S2 leakage.
+     - serious
+     - S2's gate goes to a local rail of about -0.15 V while Ct is held (a pump in nol, its NMOS
+       devices in an isolated p-well), and Ct was sized from the dac bench's three-step carries
+       at slow and fast, 10 um by 10.065 um (notes 56 to 58).
+     - Own rows carry_dnl_12bit and s2_rail_stress at every corner, the 10-bit carry rows in
+       both configurations, and model_match_12bit.
+   * - 32 (23)
+     - A mode change from 01 to 10 whose bits arrive apart could insert a 5-bit frame, the plan
+       had no port for a logic-controlled comparator bias, and an adc12 deck that mirrored adc10
+       would simulate about 245 us.
+     - minor
+     - The mode is taken at a frame start only when two successive clocks agree, bias_en and
+       boost run from spidra_ctrl to cmp, and adc12 places its endpoint line from two end
+       conversions with no ideal-centre frames (149 us).
+     - The logic bench (every ordered pair of mode codes, skewed bits), adc_modes (every change
+       between the three modes with a full-scale step) and the CI time.
