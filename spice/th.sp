@@ -40,15 +40,12 @@ XCstore  vneg   vss   cap_cmim w=14u l=14u                       $ 290 fF, vneg 
 XMkeep   vss    vss   vneg vss sg13_lv_pmos w=0.15u l=0.13u ng=1 $ bounds vneg from above at power-up
 
 * The NMOS devices whose sources switch to vneg sit in one isolated p-well tied
-* to vneg, with its n-isolation at vdd. Their n+ junctions then face vneg, not
-* the substrate, and the well junction is reversed by vdd - vneg.
-Xiso     vneg   nwiso vss  isolbox w=8u l=7u                    $ seven small devices and a well tie
-
-* The n-isolation is tied to vdd through a resistor. Tied straight to vdd, a
-* Newton iterate of vdd at a strobe reached the well diode's breakdown branch,
-* which the simulator evaluates unlimited, and the run stopped on a NaN. The
-* well carries only leakage, so the tie drops nothing.
-XRnw     nwiso  vdd   vss  rhigh w=0.5u l=5u                    $ about 15 kohm
+* to vneg. Their n+ junctions then face vneg, not the substrate. The
+* n-isolation is on vss, so the well junction is reversed by -vneg and the
+* isolation's own junction to the substrate carries no bias. On vdd, a Newton
+* iterate of the supply at a strobe reached the well diode's breakdown branch,
+* which the simulator evaluates unlimited, and the run stopped on a NaN.
+Xiso     vneg   vss   vss  isolbox w=8u l=7u                    $ seven small devices and a well tie
 
 * ----------------------------------------------------------------------------
 * Dummy gate rail vgh = (1 - k) vdd
@@ -135,7 +132,6 @@ Cwire_gd    gd    vss 1.3f                                       $ estimate, 15 
 Cwire_gp    gp    vss 1.7f                                       $ estimate, 20 um Metal1
 Cwire_gpd   gpd   vss 1.3f                                       $ estimate, 15 um Metal1
 Cwire_vneg  vneg  vss 4.4f                                       $ estimate, 60 um Metal2
-Cwire_nwiso nwiso vss 0.7f                                       $ estimate, 10 um Metal1
 Cwire_vgh   vgh   vss 2.9f                                       $ estimate, 40 um Metal2
 Cwire_pump  pump  vss 1.5f                                       $ estimate, 20 um Metal2
 Cwire_q     q     vss 1.5f                                       $ estimate, 20 um Metal2

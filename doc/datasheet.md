@@ -8,13 +8,21 @@ over 0 to 85 C and converts 0 to 0.5 V against a 0.5 V reference. Its DAC is the
 binary-weighted capacitive DAC of "Multi-step Binary-weighted Capacitive Digital-to-Analog
 Converter Architecture" (Section II). A 5-bit binary array of 31 cap_cmim units and a terminating
 unit Ct resolves ten bits in two charge-sharing steps, so 32 units of 150 fF serve for 1024
-levels. A mode input selects 10-bit conversion at 62.5 kS/s or single-step 5-bit conversion at
-250 kS/s, both from a 4 MHz clock.
+levels, and a third step of the same units gives twelve bits. A two-bit mode input selects 10-bit
+conversion at 62.5 kS/s, 12-bit conversion at 41.7 kS/s or single-step 5-bit conversion at
+250 kS/s, all from a 4 MHz clock.
 
 Every 10-bit trial level is built in two steps. The first step applies the lower word with Ct
 cleared, and the second applies the upper word and shares Ct's charge into the array, so that
 
     V(vdac) = Vref * (MSB/32 + LSB/1024)
+
+A 12-bit trial level takes three steps: the two lowest bits F on the 16C and 8C groups with Ct
+cleared, then the middle word L and the upper word M, each sharing Ct's charge, so that
+
+    V(vdac) = Vref * (M/32 + L/1024 + F/4096)
+
+and the upper ten bits of a 12-bit level equal the 10-bit level of the same code.
 
 There is no trim. Offset and gain are taken out by the endpoint line, and every linearity figure
 below is measured against that line.
@@ -26,9 +34,9 @@ logic output enters the analog blocks through a transistor gate.
 
 ```
  vin --10k--+--[th]--vhold----------------------> inp [cmp] dout -----> +-------------+
-            |   | balance switch                      ^   ^ ^ lclk, rst |             |--> data[9:0]
+            |   | balance switch                      ^   ^ ^ lclk, rst |             |--> data[11:0]
             |   +-----------------+---vdac----------> inn | +-bias_en --| spidra_ctrl |--> valid
-            |                     |                       |   boost     |    (SV)     |<-- mode
+            |                     |                       |   boost     |    (SV)     |<-- mode[1:0]
  vref --> [dac_drv] --bp[4:0]--> [dac_core]               |             |             |<-- rst_n
             ^ w[4:0]   ^ en       ^ rst s1 s2             |             +-------------+
             |          +---------[nol]--------------------+                   ^ clk
@@ -67,17 +75,17 @@ The ports of the control logic `spidra_ctrl` are listed in the following table.
 |---|---|---|
 | clk | in | 4 MHz clock |
 | rst_n | in | reset, asserted asynchronously, released synchronously |
-| mode | in | 1 for 10-bit conversion, 0 for 5-bit, sampled at the start of each frame |
+| mode[1:0] | in | 00 5-bit, 01 10-bit, 10 12-bit, 11 reserved and converted as 10-bit (section 4) |
 | dout | in | comparator decision |
 | track, share, clear, cmp_en, w[4:0] | out | sequence to the analog top |
 | bias_en | out | comparator tail on, in the last track clock, the sample clock and every compared step |
-| boost | out | raised tail current, low in the 10-bit and 5-bit modes |
-| data[9:0] | out | result, a 5-bit code on data[9:5] with data[4:0] zero |
+| boost | out | raised tail current, with the timing of bias_en in 12-bit frames and low in the others |
+| data[11:0] | out | result, MSB-justified: a 12-bit code on data[11:0], a 10-bit code on data[11:2], a 5-bit code on data[11:7], the bits below zero |
 | valid | out | high for one clock when data holds a new result |
 
 ## 4 Timing
 
-A frame starts with tracking, and the mode sampled at its first clock sets its length. The input
+A frame starts with tracking, and its mode sets its length. The input
 is sampled when track falls, one clock before the first reset clock. Each step takes two clocks: a
 reset clock, in which vdac is grounded and the plates are at 0 V, and a share clock, in which the
 plates carry the word and Ct is connected. The comparator is strobed at the falling edge inside the
@@ -88,8 +96,17 @@ following table.
 
 | Mode | Clocks | Track clocks | Steps | Compared steps | Tail clocks | Rate |
 |---|---|---|---|---|---|---|
-| 10-bit (mode = 1) | 64 | 23 | 20 | 10 | 22 | 62.5 kS/s |
-| 5-bit (mode = 0) | 16 | 5 | 5 | 5 | 12 | 250 kS/s |
+| 10-bit (mode 01 or 11) | 64 | 23 | 20 | 10 | 22 | 62.5 kS/s |
+| 12-bit (mode 10) | 96 | 17 | 39 | 13 | 28 | 41.7 kS/s |
+| 5-bit (mode 00) | 16 | 5 | 5 | 5 | 12 | 250 kS/s |
+
+A 12-bit conversion makes 13 trials of three steps, with the weights 2048, 1024, ..., 8, 4, 4, 2
+and 1. Trials 0 to 9 compare the input with the level 2 LSB above the sum of the weights kept so
+far plus their own, and trials 10 to 12 with that sum plus their own, the level clipped to 4095.
+A trial keeps its weight when the input is at or above the level compared, and the code is the
+sum of the kept weights, clipped to 4095. The repeated weight-4 trial and the lift of the early
+trials let the last three trials correct a held value that moves by up to 2 LSB either way
+before them, which the hold drift at the fast corner needs.
 
 The sequence obeys the rules listed in the following table, which the logic bench checks.
 
@@ -103,10 +120,13 @@ The sequence obeys the rules listed in the following table, which the logic benc
 | share rises | SRST opens, then en rises and S1 and S2 close |
 | valid | high for one clock, with data holding the result |
 
-A mode change during a frame takes effect in the next frame. rst_n resets the logic asynchronously,
+The mode is sampled at the start of every clock, and a frame takes a new mode only when the
+samples at the starts of the last two clocks of the frame before agree, so a change from 01 to 10
+whose bits arrive apart never inserts a 5-bit frame. A mode change during a frame takes effect in
+the next frame or the one after. rst_n resets the logic asynchronously,
 and during reset the converter tracks and valid is low. After the release the reset synchroniser
-adds two clocks, so the first frame after reset tracks for 25 clocks in 10-bit mode (7 in 5-bit
-mode). An input below 0 V or above Vref converts to zero or full scale.
+adds two clocks, so the first frame after reset tracks for 25 clocks in 10-bit mode (19 in
+12-bit mode, 7 in 5-bit mode). An input below 0 V or above Vref converts to zero or full scale.
 
 ## 5 Electrical characteristics
 

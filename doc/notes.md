@@ -557,10 +557,15 @@ fourth recorded attempt, and strobe_kick stays open at fast.
 The clean-clone run of the neutralised comparator stopped twice, and both decks stop the same way
 when rerun by hand from their run folders. adc_modes at typ collapsed its step at 68.0 us, at the
 strobe of trial 8, with `set ngdebug` reporting "node vdd is nan" at every retry, the failure of
-sections 32 and 45 at th's well diode. The n-isolation of th's isolated well now reaches vdd through
-a 15 kohm rhigh, so an iterate of vdd no longer lands directly on the diode's breakdown branch; the
-same deck with the tie runs through and returns its six codes (wrong_codes 0). As in section 45,
-this shows one stop gone, not that every stop is. The second stop was in the planted fault of
+sections 32 and 45 at th's well diode. A 15 kohm rhigh between the n-isolation and vdd let that
+deck through, but adc12 at slow then stopped the same way at 147 us, the diode's n side now a
+small node of its own. The n-isolation is now on vss, the simulator's reference node, which no
+Newton iterate moves, so only vneg with its 290 fF can carry the diode towards its breakdown
+branch. The well junction is still reversed, by -vneg (0.15 to 0.28 V), and the isolation's own
+junction to the substrate carries no bias. Both stopped decks, rerun by hand with this change,
+run through: adc_modes at typ returns every code (wrong_codes 0), and adc12 at slow converts its
+six frames. As in section 45, this shows two stops gone, not that every stop is. The
+second stop was in the planted fault of
 exchanged preamplifier loads: cmp_hyst at slow, mismatch sample 28, collapsed its step at 761 us
 where the latching preamplifier flips, so preamp_stability gave an error in place of a miss and the
 fault was not counted as caught. With a largest step of 0.5 us in place of 1 us, the 60 mismatch
