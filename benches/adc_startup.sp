@@ -36,7 +36,7 @@ Vin   vin_s  0 pwl(0 {800.5*lsb12} 16u {800.5*lsb12} 16.001u {21.5*lsb5}
 + {f2+10u}  {1.0*lsb}   {f2+10.001u} {1023.0*lsb})
 
 .param tstop='f3+16u+500n'
-.csparam f2={f2} f3={f3} tck={tck} lsb={lsb} tstop={tstop}
+.csparam f0={f0} f2={f2} f3={f3} tck={tck} lsb={lsb} tstop={tstop}
 
 .control
 save v(code) v(code12) v(valid) v(vin_s) v(xadc.vhold) v(xadc.vdac)
@@ -59,12 +59,17 @@ let sample_clock = 23
 let strobe_clock = 63
 .include $ROOT/benches/endpoints.ctl
 
-* A 12-bit result counts as wrong more than 4 LSB (12-bit), one 10-bit LSB, from
-* its code on the endpoint line, and a 5-bit result unless it is exact.
-let line12_800 = 4 * m_low + floor((800.5 * lsb / 4 - edge_low) / (step_v / 4))
-let wrong_conversions = (abs(first_12bit - line12_800) gt 4.5) + (abs(first_5bit - 21 * 32) gt 0.5)
+* The 12-bit result counts as wrong when the held value at its last strobe lies
+* more than 1.5 LSB (12-bit) from the level that trial compared, the level of
+* c|1, as in adc_modes, and a 5-bit result unless it is exact. The 10-bit line
+* cannot judge a 12-bit code, whose hold drifts for twice as long.
+let strobe12 = f0 + 95 * tck + 124e-9
+meas tran hold12_800 find v(xadc.vhold) at=$&strobe12
+meas tran dac12_800  find v(xadc.vdac)  at=$&strobe12
+let residue12_lsb = (hold12_800 - dac12_800) / (lsb / 4)
+let wrong_conversions = (abs(residue12_lsb) gt 1.5) + (abs(first_5bit - 21 * 32) gt 0.5)
 
-print first_12bit line12_800 first_5bit gain_error_pct
+print first_12bit residue12_lsb first_5bit gain_error_pct
 print wrong_conversions
 .endc
 .end

@@ -146,6 +146,43 @@ def codes(spec, output):
     save(figure, output, "code_tests.png")
 
 
+# ---------------------------------------------------------------------------
+# 12-bit mode: the model's INL at typical and the adc12 codes
+# ---------------------------------------------------------------------------
+def linearity_12bit(spec, output):
+    run = Path(spec) / "model" / "typ"
+    converter = model.Converter(model.load_parameters(run / "parameters.json"))
+    carries = figures(run / "command.log",
+                      ["transistor_dnl_127_12bit_lsb", "transistor_dnl_2047_12bit_lsb"])
+    edges, _ = model.transitions_12bit(converter)
+    inl, dnl = model.endpoint_linearity(edges)
+    targets = [127, 128, 2047, 2048]
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.3, SIZE[1]),
+                                         gridspec_kw={"width_ratios": [2, 1]})
+    left.plot(np.arange(1, 4096), inl[0], lw=0.5, label="model INL")
+    left.plot([127, 2047], [carries["transistor_dnl_127_12bit_lsb"],
+                            carries["transistor_dnl_2047_12bit_lsb"]],
+              "o", mfc="none", color="C3", label="carry DNL, transistors")
+    left.set_xlabel("code")
+    left.set_ylabel("LSB (12-bit)")
+    left.set_title("12-bit mode, typ, nominal array", fontsize=9)
+    left.legend(fontsize=7)
+
+    for offset, corner in zip((-0.2, 0.0, 0.2), CORNERS):
+        found = figures(Path(spec) / "adc12" / corner / "run.log",
+                        [f"code_{code}" for code in targets])
+        error = [found[f"code_{code}"] - code for code in targets]
+        right.plot(np.arange(4) + offset, error, "o", ms=3, label=corner)
+    right.set_xticks(range(4), [str(code) for code in targets])
+    right.set_xlabel("code centre on the line")
+    right.set_ylabel("returned - expected (codes)")
+    right.set_title("adc12, whole converter", fontsize=9)
+    right.axhline(0, color="0.6", lw=0.5)
+    right.legend(fontsize=7)
+    save(figure, output, "linearity_12bit.png")
+
+
 def main():
     if len(sys.argv) != 4:
         sys.exit("usage: plot_datasheet.py SPEC_FOLDER POWER_FOLDER OUTPUT_FOLDER")
@@ -154,6 +191,7 @@ def main():
     noise(spec, output)
     power(power_spec, output)
     codes(spec, output)
+    linearity_12bit(spec, output)
 
 
 if __name__ == "__main__":
