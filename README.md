@@ -1,17 +1,18 @@
 # Spidra
 
-Spidra is a 10-bit SAR ADC channel for neural-recording sensor arrays on IHP SG13G2, small and
-frugal enough for hundreds of channels on one die. It converts 0 to 0.5 V against a 0.5 V
-reference from a 1.08 to 1.32 V supply, at 62.5 kS/s in 10-bit mode or 250 kS/s in 5-bit mode from
-a 4 MHz clock. Its DAC is the multi-step binary-weighted capacitive DAC of "Multi-step
-Binary-weighted Capacitive Digital-to-Analog Converter Architecture" (Section II): 31 cap_cmim
-units and a terminating unit Ct resolve ten bits in two charge-sharing steps.
+Spidra is a SAR ADC channel for neural-recording sensor arrays on IHP SG13G2, small and frugal
+enough for hundreds of channels on one die. It converts 0 to 0.5 V against a 0.5 V reference from
+a 1.08 to 1.32 V supply, at 62.5 kS/s in 10-bit mode, 41.7 kS/s in 12-bit mode or 250 kS/s in
+5-bit mode from a 4 MHz clock. Its DAC is the multi-step binary-weighted capacitive DAC of
+"Multi-step Binary-weighted Capacitive Digital-to-Analog Converter Architecture" (Section II): 31
+cap_cmim units and a terminating unit Ct resolve ten bits in two charge-sharing steps and twelve
+bits in three.
 
 ```
  vin --10k--+--[th]--vhold----------------------> inp [cmp] dout -----> +-------------+
-            |   | balance switch                      ^   ^ ^ lclk, rst |             |--> data[9:0]
+            |   | balance switch                      ^   ^ ^ lclk, rst |             |--> data[11:0]
             |   +-----------------+---vdac----------> inn | +-bias_en --| spidra_ctrl |--> valid
-            |                     |                       |   boost     |    (SV)     |<-- mode
+            |                     |                       |   boost     |    (SV)     |<-- mode[1:0]
  vref --> [dac_drv] --bp[4:0]--> [dac_core]               |             |             |<-- rst_n
             ^ w[4:0]   ^ en       ^ rst s1 s2             |             +-------------+
             |          +---------[nol]--------------------+                   ^ clk
@@ -20,23 +21,28 @@ units and a terminating unit Ct resolve ten bits in two charge-sharing steps.
 ```
 
 The main results are listed in the following table, over the typ, slow and fast corners. They come
-from the run of `make test` on a clean clone of commit a9e06e2 named in section 1. The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the rest.
+from the run of `make test` on a clean clone of commit c502797 named in section 1, except the
+wrong-conversion rows, which come from the run named there too. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), holds the rest.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
-| Resolution, rate | | 10 bits at 62.5 kS/s, 5 bits at 250 kS/s | | | | |
-| DNL at the carries 31-32 and 511-512 | 0.139 | 0.199 | 0.389 | LSB | <= 0.6 | extracted core |
-| The same, 30 mismatch samples at slow | 0.059 | | 0.411 | LSB | <= 1 | extracted core |
+| Resolution, rate | | 10 bits at 62.5 kS/s, 12 bits at 41.7 kS/s, 5 bits at 250 kS/s | | | | |
+| DNL at the carries 31-32 and 511-512 | 0.029 | 0.029 | 0.092 | LSB | <= 0.6 | extracted core |
+| The same, 30 mismatch samples at slow | 0.026 | | 0.467 | LSB | <= 1 | extracted core |
+| 12-bit DNL at the carries 127-128 and 2047-2048 | 0.121 | 0.121 | 0.408 | LSB (12-bit) | <= 0.6 (own) | extracted core |
 | Code error at 31, 32, 511, 512 on the endpoint line | 0 | 0 | 1 | LSB | <= 1 | extracted core |
+| 12-bit code error at 127, 128, 2047, 2048 on the endpoint line | 1 | 1 | 2 | LSB (12-bit) | <= 1 (own, open) | extracted core |
 | Wrong conversions: 5-bit, modes, reset, dead supply | | 0 | 0 | | 0 | extracted core |
 | Comparator noise, boost low | 0.090 | 0.093 | 0.108 | mV rms | <= 0.2 | schematic |
 | Comparator noise, boost high | 0.072 | 0.077 | 0.091 | mV rms | <= 0.10 | schematic |
-| Sampling error, 29.3 kHz full-scale sine, slow | | 0.353 | | LSB | <= 0.5 | schematic |
-| Hold droop over a 10-bit conversion | 0.005 | 0.021 | 0.365 | LSB | <= 0.5 | schematic |
-| Analog power, 10-bit mode | | 7.21 | | uW | <= 20, own <= 10 | extracted core |
-| Model SNDR and yield (1000 draws at 1.08 V) | 58.2 dB, 100 % | | | | >= 56 dB, >= 99 % | model |
-| Open: hold node at the last decision | 0.27 | 0.35 | 1.54 | LSB | <= 0.25 (own) | schematic |
-| Open: raw code error against ideal centres | 3 | 4 | 5 | LSB | <= 1 (own) | extracted core |
+| Sampling error, 29.3 kHz full-scale sine, slow | | 0.344 | | LSB | <= 0.5 | schematic |
+| Hold node at the last decision | 0.159 | 0.203 | 1.534 | LSB | <= 0.25 (own, open at fast) | schematic |
+| Analog power, 10-bit and 12-bit mode, typ | | 7.47 and 15.9 | | uW | <= 10 and <= 20 (own) | extracted core |
+| Logic power, 10-bit mode, typ | | 7.84 | | uW | <= 8 (own) | routed netlist |
+| Model SNDR, 10-bit and 12-bit | 58.4 and 61.5 dB | | | | >= 56 and >= 62 dB (own, open at fast) | model |
+| Model yield, 10-bit and 12-bit (1000 draws at 1.08 V) | 100 and 0 % | | 100 and 31.4 % | | >= 99 %, 12-bit stretch | model |
+| Open: raw code error against ideal centres | 4 | 4 | 5 | LSB | <= 1 (own) | extracted core |
 | Drawn core area | | 14024 | | um2 | | layout |
 
 ## 1 Status
@@ -44,26 +50,28 @@ from the run of `make test` on a clean clone of commit a9e06e2 named in section 
 The analog blocks are hand-written SPICE on sg13_lv devices and kit passives. dac_core, the
 capacitor array with its switches, is drawn by a klayout.db script and simulated extracted in every
 bench that holds it, and the blocks not yet drawn carry estimated wire loads. The control logic is
-synthesisable SystemVerilog, co-simulated with the circuit in ngspice through d_cosim and Icarus,
-and taken through the kit's stock OpenROAD flow. A Python model, fed at every corner by block runs
-on the sign-off's own netlist, carries the records too long for transistors: 1000 mismatch draws
-over all 1024 codes and a coherent sine record.
+synthesisable SystemVerilog with clock-gated registers, co-simulated with the circuit in ngspice
+through d_cosim and Icarus, and taken through the kit's stock OpenROAD flow. A Python model, fed at
+every corner by block runs on the sign-off's own netlist, carries the records too long for
+transistors: 1000 mismatch draws over all codes and coherent sine records in both modes.
 
 Every figure of the datasheet and the table above comes from the run of `make test` on a clean
-clone of commit a9e06e2 (20 minutes on 8 cores), and the power by block from `make power` at the
-same commit. The converter is not signed off: that run ends with `signoff run
-signoff/dac_core.toml` in SIGNOFF PASS and `signoff run signoff/spidra.toml` in SIGNOFF OPEN, 25
-of its 27 items passed. Every row of the specification is met at every corner and in its mismatch
-samples. Two rows of the project's own stay open, and signoff/pending lists them: the raw code
-error against ideal centres (3 to 5 LSB, the drawn array's gain error with the wider comparator
-pair) and the hold node at the last decision (up to 1.54 LSB at fast against 0.25, after three
-recorded attempts, design notes sections 39 and 40). Earlier clean-clone runs stopped now and then
-with a collapsed time step at the diode of th's isolated p-well; the cause, a Newton iterate that
-the kit diode's breakdown branch turns into NaN, and the changes against it are in the design
-notes, sections 42, 44 and 45. The run of a9e06e2 had no such stop, which shows that the stops are
-rarer, not that they cannot recur.
+clone of commit c502797 (42 minutes on 8 cores), except the power by block, which comes from
+`make power` at a9e06e2. That run ended with `signoff run signoff/dac_core.toml` in SIGNOFF PASS
+and `signoff run signoff/spidra.toml` in SIGNOFF FAIL, because adc_modes and adc_startup judged
+their 12-bit results on the 10-bit endpoint line and counted one result wrong each at fast (design
+notes, section 59). They now judge a 12-bit result by its residue at the last strobe, and the run
+named in section 10 of the datasheet holds the verdict of the present commit. The converter is not
+signed off. Every row of the specification is met at every corner and in its mismatch samples in
+the runs named. signoff/pending lists the rows still open: the raw code error against ideal
+centres, the hold node at the last decision at fast (1.53 LSB against 0.25 after four recorded
+attempts, a hold-node leakage of about 100 pA at 85 C from four devices, design notes section 48),
+the 12-bit codes at slow (2 LSB against 1) and the model's 12-bit SNDR at fast (61.5 against 62 dB),
+both first figures with no design attempt yet. Simulator stops with a collapsed time step at the
+diode of th's isolated p-well were met again and are described in the design notes, sections 42,
+44, 45 and 49; the present isolation ties its n-well to vss.
 
-The five planted faults are each caught in the same run, as listed in the following table.
+The six planted faults are each caught in the same run, as listed in the following table.
 
 | Fault (a patch on a copy) | Caught by |
 |---|---|
@@ -71,6 +79,7 @@ The five planted faults are each caught in the same run, as listed in the follow
 | hold-gate driver NMOS with its source on vss in place of vneg | model_yield (the model's hold drift from th) |
 | w loaded on the rising clock edge | logic_bench |
 | comparator tail gated off at the sampling edge | logic_bench |
+| the 12-bit search repeating its weight-2 trial in place of the weight-4 one | logic_bench |
 | a substrate tie left out of dac_core | the kit's LU.b rule (signoff/dac_core.toml) |
 
 The design review is in doc/design_review.rst, and every design failure met on the way, with its

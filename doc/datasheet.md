@@ -132,47 +132,64 @@ adds two clocks, so the first frame after reset tracks for 25 clocks in 10-bit m
 
 The sign-off runs every bench at three corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
 passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Every figure in this section comes from one
-run of `make test` on a clean clone of commit a9e06e2 (20 minutes on 8 cores), except the power
-by block, which comes from `make power` at the same commit. The source column says whether a
-figure comes from the model, the schematic or the extracted layout. Benches that hold the array
-simulate dac_core as extracted from its layout (capacitance only), while th, cmp, nol and dac_drv are schematics with estimated
-wire loads (section 9). The minimum and maximum are over the three corners. The characteristics
-are listed in the following table.
+run of `make test` on a clean clone of commit c502797 (42 minutes on 8 cores), except the
+wrong-conversion rows of adc_modes and adc_startup, whose criterion for 12-bit results changed
+after it (design notes, section 59) and which come from the run named in section 10, and the
+power by block, which comes from `make power` at a9e06e2. The source column says whether a figure
+comes from the model, the schematic or the extracted layout. Benches that hold the array simulate
+dac_core as extracted from its layout (capacitance only), while th, cmp, nol and dac_drv are
+schematics with estimated wire loads (section 9). The minimum and maximum are over the three
+corners. The characteristics of the 10-bit and 5-bit modes and of the blocks are listed in the
+following table.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source, bench |
 |---|---|---|---|---|---|---|
-| Resolution | | 10 or 5 | | bits | | |
-| Conversion rate, 10-bit and 5-bit | | 62.5 and 250 | | kS/s | | |
+| Resolution | | 10, 12 or 5 | | bits | | |
+| Conversion rate, 10-bit, 12-bit and 5-bit | | 62.5, 41.7 and 250 | | kS/s | | |
 | Input range | 0 | | 0.5 | V | | |
-| DNL at 31-32 and 511-512, worst | 0.139 | 0.199 | 0.389 | LSB | <= 0.6 | extracted core, dac |
-| The same, 30 mismatch samples at slow | 0.059 | | 0.411 | LSB | <= 1 | extracted core, dac |
-| The same at 1.0 V, typ (stretch) | | 0.187 | | LSB | <= 1 | extracted core, dac |
+| DNL at 31-32 and 511-512, worst | 0.029 | 0.029 | 0.092 | LSB | <= 0.6 | extracted core, dac |
+| The same, 30 mismatch samples at slow | 0.026 | | 0.467 | LSB | <= 1 | extracted core, dac |
+| The same at 1.0 V, typ (stretch) | | 0.043 | | LSB | <= 1 | extracted core, dac |
 | Code error at 31, 32, 511, 512 after endpoint removal | 0 | 0 | 1 | LSB | <= 1 | extracted core, adc10 |
-| Code error at the same codes against ideal centres | 3 | 4 | 5 | LSB | <= 1 (own row, missed) | extracted core, adc10 |
-| Gain error at code 512, before endpoint removal | -3.94 | -3.35 | -2.97 | LSB | | extracted core, dac |
-| p, the model's definition | 0.289 | 0.321 | 0.321 | units | | extracted core, dac |
-| q - c, the model's definition | 0.0156 | 0.0214 | 0.0214 | units | | extracted core, dac |
+| Code error at the same codes against ideal centres | 4 | 4 | 5 | LSB | <= 1 (own row, missed) | extracted core, adc10 |
+| Gain error at code 512, before endpoint removal | -4.08 | -3.44 | -3.06 | LSB | | extracted core, dac |
+| p, the model's definition | 0.296 | 0.328 | 0.328 | units | | extracted core, model |
 | Wrong 5-bit conversions of 16 at 250 kS/s | | 0 | 0 | | 0 | extracted core, adc5 |
-| Wrong conversions, both modes, mode changes, over-range, reset | | 0 | 0 | | 0 | extracted core, adc_modes |
-| Wrong first results from a dead supply | | 0 | 0 | | 0 | extracted core, adc_startup |
 | Comparator input-referred noise, boost low | 0.090 | 0.093 | 0.108 | mV rms | <= 0.2 | schematic, cmp_noise |
 | Input pair flicker, boost low | 0.036 | 0.037 | 0.040 | mV rms | | schematic, cmp_noise |
-| Input pair and load white noise, boost low | 0.080 | 0.082 | 0.092 | mV rms | | schematic, cmp_noise |
+| Input pair and load white noise, boost low | 0.079 | 0.081 | 0.091 | mV rms | | schematic, cmp_noise |
 | Latch term, boost low | 0.020 | 0.026 | 0.041 | mV rms | | schematic, cmp_noise |
 | Comparator input-referred noise, boost high | 0.072 | 0.077 | 0.091 | mV rms | <= 0.10 (own row) | schematic, cmp_noise |
-| Tail drain-source margin at 0.5 V, worse setting | 13 | 151 | 283 | mV | > 0 | schematic, cmp_noise |
-| Decision time after the strobe, 0.25 LSB overdrive | 3.0 | 5.4 | 11.1 | ns | | schematic, cmp_decide |
-| Preamplifier hysteresis, 30 samples at slow and fast | 0.006 | | 0.014 | LSB | <= 0.25 | schematic, cmp_hyst |
-| Sampling error, 29.3 kHz full-scale sine, slow | | 0.353 | | LSB | <= 0.5 (own row) | schematic, th_sine |
-| Hold droop over a 10-bit conversion | 0.0045 | 0.021 | 0.365 | LSB | <= 0.5 (own row) | schematic, th |
-| Hold pedestal at 0.25 V | -0.169 | -0.155 | -0.098 | LSB | | schematic, th |
-| Hold node movement at the last decision | 0.267 | 0.351 | 1.541 | LSB | <= 0.25 (own row, missed) | schematic, th_kick |
+| Tail drain-source margin at 0.5 V, worse setting | 13.5 | 151 | 283 | mV | > 0 | schematic, cmp_noise |
+| Decision time after the strobe, 0.25 LSB overdrive | 3.0 | 5.4 | 11.2 | ns | | schematic, cmp_decide |
+| Preamplifier hysteresis, 30 samples at slow and fast | 0.0063 | | 0.0145 | LSB | <= 0.25 | schematic, cmp_hyst |
+| Sampling error, 29.3 kHz full-scale sine, slow | | 0.344 | | LSB | <= 0.5 (own row) | schematic, th_sine |
+| Hold droop over a 10-bit conversion | 0.0045 | 0.022 | 0.367 | LSB | <= 0.5 (own row) | schematic, th |
+| Hold pedestal at 0.25 V | -0.172 | -0.156 | -0.099 | LSB | | schematic, th |
+| Hold node movement at the last decision | 0.159 | 0.203 | 1.534 | LSB | <= 0.25 (own row, missed at fast) | schematic, th_kick |
 | Largest vdd - vneg on the hold-gate rail | 1.275 | 1.420 | 1.546 | V | <= 1.6 (own row) | schematic, th |
-| Analog power, 10-bit mode, from vdd and vref | 4.46 | 7.21 | 13.80 | uW | <= 20 and <= 10 (own row) at typ | extracted core, adc10 |
-| Logic power at 4 MHz, typ, routed netlist | | 17.31 | | uW | reported | flow |
-| Model carry DNL against the transistors | 0.077 | 0.120 | 0.120 | LSB | <= 0.2 | model, model |
+| Largest vdd - vneg on the S2 gate rail | 1.271 | 1.414 | 1.545 | V | <= 1.6 (own row) | schematic, dac |
+| Analog power, 10-bit mode, from vdd and vref | 4.67 | 7.47 | 14.16 | uW | <= 20 and <= 10 (own row) at typ | extracted core, adc10 |
+| Logic power at 4 MHz, 10-bit mode, typ, routed netlist | | 7.84 | | uW | <= 8 (own row) | flow |
+| Model carry DNL against the transistors | 0.079 | 0.114 | 0.114 | LSB | <= 0.2 | model, model |
 | Model yield, 1000 draws at 1.08 V | 100 | | 100 | % | >= 99 | model, model |
-| Model SNDR, 10-bit, -0.5 dBFS sine (stretch) | 58.20 | 59.27 | 59.52 | dB | >= 56 | model, model |
+| Model SNDR, 10-bit, -0.5 dBFS sine (stretch) | 58.41 | 59.13 | 59.33 | dB | >= 56 | model, model |
+
+The characteristics of the 12-bit mode are listed in the following table, in 12-bit LSB (122 uV).
+
+| Parameter | Min | Typ | Max | Unit | Limit | Source, bench |
+|---|---|---|---|---|---|---|
+| 12-bit DNL at 127-128 and 2047-2048, worst | 0.121 | 0.121 | 0.408 | LSB | <= 0.6 (own row) | extracted core, dac |
+| The same, 30 mismatch samples at slow | 0.115 | | 1.86 | LSB | none | extracted core, dac |
+| Code error at 127, 128, 2047, 2048 on the endpoint line | 1 | 1 | 2 | LSB | <= 1 (own row, missed at slow) | extracted core, adc12 |
+| Gain error against the ideal line | -0.81 | -0.81 | -0.69 | % | | extracted core, adc12 |
+| Comparator input-referred noise, boost high | 0.072 | 0.077 | 0.091 | mV rms | <= 0.10 (own row) | schematic, cmp_noise |
+| Analog power, 12-bit mode, from vdd and vref | 9.07 | 15.93 | 32.16 | uW | <= 20 at typ (own row) | extracted core, adc12 |
+| Model carry DNL against the transistors | 0.048 | 0.048 | 0.117 | LSB | <= 0.2 (own row) | model, model |
+| Model SNDR, -0.5 dBFS sine | 61.52 | 63.87 | 64.83 | dB | >= 62 (own row, missed at fast) | model, model |
+| Model yield, 1000 draws at 1.08 V (stretch) | 0 | 0.6 | 31.4 | % | >= 99 | model, model |
+| Model yield of an ideal three-step array, same draws | | 88.7 | | % | | model, model |
+| Unit area for 99 % on an ideal array | | 290 | | um2 | | model, model |
 
 The noise figure is the root sum of the input pair's flicker and white noise from .noise, referred
 through the preamplifier's gain, and of the StrongARM's integration-phase noise referred through the
@@ -180,9 +197,11 @@ same gain. ngspice has no periodic noise analysis and its devices are silent in 
 term is an estimate from .noise. The white term includes the loads, and the loads' own flicker
 (under 0.009 mV) is printed apart. boost raises the tail current 3.7 times and switches 390 fF onto
 each preamplifier output, so the gain stays and the white term falls. The hold node's movement at
-the last decision is open: the wider input pair pulls vhold toward vdac while the residual is large,
-and at fast the PMOS half's junctions charge vhold (notes 39 and 40). The analog power at slow and
-fast is printed for reference, and the limit holds at typ.
+the last decision is met at slow and typ since the vhold side of the input pair is neutralised,
+and at fast about 100 pA of leakage from four devices charges vhold (design notes, section 48).
+The same drift limits the model's 12-bit SNDR at fast. The 12-bit yield of the modelled array is
+low because its nominal INL is 0.86 to 4.2 LSB before any mismatch is drawn. The analog power at
+slow and fast is printed for reference, and the limits hold at typ.
 
 ## 6 The model
 
@@ -207,10 +226,19 @@ The parameters of the three corners are listed in the following table, in units 
 
 | Parameter | typ | slow | fast |
 |---|---|---|---|
-| p, capacitance on vdac to fixed potentials | 0.321 | 0.290 | 0.317 |
+| p, capacitance on vdac to fixed potentials | 0.328 | 0.296 | 0.323 |
 | bottom-plate wiring to vdac, all groups | 0.420 | 0.382 | 0.466 |
-| q - c, held charge beyond Ct | 0.0213 | 0.0197 | 0.0156 |
+| q - c, held charge beyond Ct | 0.0282 | 0.0268 | 0.0263 |
 | c, ct_top to vdac wiring | 0.0108 | 0.0099 | 0.0120 |
+| p of the compared 12-bit step, tail on | 0.234 | 0.209 | 0.281 |
+| q - c of 12-bit steps 1 and 2 | 0.0245, 0.0246 | 0.0235, 0.0236 | 0.0262, 0.0232 |
+| hold drift over a 12-bit conversion at 0.25 V, 12-bit LSB | 0.15 | 0.03 | 2.64 |
+
+The 12-bit model builds every level in three steps, V0 = Vref sum(F C)/T0 + b0 and Vk = Vref sum(W
+C)/Tk + hk V(k-1) + bk for k = 1 and 2, with the totals, held ratios and offsets of each step
+taken from a three-step run of the same DAC deck with the comparator's input at the reference. It
+converts with the 13 trials of section 4 at the 12-bit strobe times, with the boosted comparator
+noise. Ct enters with its own drawn area, 10 um by 10.065 um.
 
 The model's p leaves the bottom-plate wiring out, because that wiring moves with the plates and
 adds to the group weights. The dac bench prints the same p and q - c (p_model and q_minus_c_model)
@@ -244,16 +272,29 @@ adc10, on the endpoint line and at the ideal centres.
 
 ![Code tests](code_tests.png)
 
+INL of the model in 12-bit mode at typ, nominal array, with the transistor carries of the same
+bench marked, and the four 12-bit codes of adc12 on the endpoint line at the three corners.
+
+![12-bit linearity and codes](linearity_12bit.png)
+
 ## 8 Control logic
 
 spidra_ctrl goes through the kit's stock OpenROAD flow for ihp-sg13g2 by flow/run.sh, with
-CORNERS = slow fast and a 5 % early and late derate in the SDC. The routed block has 331 cells
-(51 flip-flops) in a core of 8622 um2, no routing or antenna violation, a worst setup slack of
-9.639 ns and a worst hold slack of 0.130 ns over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
-libraries. boost is still a constant low, so synthesis ties it off. The logic's power, 17.31 uW at
-typ, is taken from a zero-delay simulation of the routed netlist through 32 10-bit conversions.
-The logic bench checks every result and sequence rule of section 4, bias_en and boost among them,
-in 1881 checks over 140 results, and the reset test finds no unknown output after reset.
+CORNERS = slow fast and a 5 % early and late derate in the SDC. The routed block has 582 cells in
+a core of 14806 um2, no routing or antenna violation, a worst setup slack of 9.657 ns and a worst
+hold slack of 0.104 ns over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries. Four
+sg13g2_lgcp_1 cells gate the clock of the SAR register, of the registers that change only at the
+start of an even clock (the step count, bias_en, boost and w), of the frame counter's upper bits
+once the steps begin, and of the registers that change only at frame events (the reset
+synchroniser, the mode samples, track, valid and data). The flow's configuration takes the cell
+off the platform's dont-use list and builds the clock tree of sg13g2_buf_1 with no insertion delay,
+which 4 MHz allows. The logic's power, 7.84 uW at typ, is taken from a zero-delay simulation of the
+routed netlist through 32 10-bit conversions of the flow's workload, against 17.31 uW before the
+gating. The logic bench checks every result and sequence rule of section 4 in every mode, every
+mode change, the redundant and lifted 12-bit trials with a rising and a falling hold, and the
+clipping at both ends, in 7756 checks over 597 results, and the reset test finds no unknown output
+over 4741 clocks after reset. The bench, the reset test and the workload share one behavioural
+model of the converter.
 
 ## 9 Layout and wire loads
 
@@ -284,15 +325,21 @@ extraction once its block is drawn.
 
 The items still open are listed below. signoff/pending holds the same.
 
-- The raw code error at codes 511 and 512 is 3 to 5 LSB against ideal centres, the gain error of
-  the drawn array with the comparator's wider input pair (p = 0.29 to 0.32). The specification
+- The raw code error at codes 511 and 512 is 4 to 5 LSB against ideal centres, the gain error of
+  the drawn array with the comparator's wider input pair (p = 0.30 to 0.33). The specification
   takes code errors after endpoint offset and gain removal, where the error is at most 1 LSB.
-- The hold node at the last decision moves by 0.27 to 1.54 LSB against the own row's 0.25. The
-  wider input pair pulls vhold toward vdac while the residual is large, and at fast the PMOS half
-  of the track switch adds junction leakage (design notes, sections 39 and 40). The conversion
-  rows are met.
+- The hold node at the last decision moves by 1.53 LSB at fast against the own row's 0.25, after
+  four recorded attempts. About 100 pA from the track PMOS, its dummy, the NMOS dummy and the
+  comparator's vhold device charge vhold at 85 C (design notes, section 48). The conversion rows are
+  met.
+- The 12-bit codes 2047 and 2048 read 2 LSB high on the endpoint line at slow, against 1 LSB, and
+  the model's 12-bit SNDR is 61.5 dB at fast, against 62 dB. Both are first figures with no design
+  attempt yet. The 12-bit yield of the modelled array, a stretch row, is far below 99 %.
+- The 12-bit carries of the 30 mismatch samples at slow reach 1.86 LSB (12-bit). No row judges
+  them. At 0.1 % unit mismatch an ideal three-step array reaches 88.7 % yield.
+- adc_modes covers an over-range 12-bit input below zero only; the one above full scale is in the
+  logic bench. A reset in the middle of a 12-bit frame is covered by the logic bench and the reset
+  test, not on transistors.
 - th, cmp, nol and dac_drv are not drawn. Their wiring loads are estimates (section 9), and the
-  isolated p-well's area and tie in th are estimates too.
-- The logic takes more power than the analog blocks, mostly in 51 registers clocked every cycle.
-  The cell library holds the clock-gating cells sg13g2_lgcp_1 and sg13g2_slgcp_1, which the stock
-  platform lists as dont-use, so the flow does not gate any register yet.
+  isolated p-wells' areas and ties in th and nol are estimates too.
+- The whole sign-off of c502797 took 42 minutes on 8 cores, above the 30 minutes that CI aims at.
