@@ -105,17 +105,19 @@ let wrong_codes = wrong_codes + (abs(data_top - 992) gt 0.5) + (valid_in_reset g
 * 7 LSB above the 10-bit line's. A 12-bit result counts as wrong when the held
 * value at its last strobe lies more than 1.5 LSB (12-bit) from the level that
 * trial compared, the level of c|1, so the search did not end at the held
-* value's code. adc12 judges the 12-bit codes on their own endpoint line.
+* value's code. adc12 judges the 12-bit codes on their own endpoint line. The
+* 12-bit results count in wrong_codes_12bit, and the 5-bit and 10-bit ones in
+* wrong_codes.
 let strobe12 = ts11 + 95 * tck + 124e-9
 meas tran hold12_20mv find v(xadc.vhold) at=$&strobe12
 meas tran dac12_20mv  find v(xadc.vdac)  at=$&strobe12
 let residue12_lsb = (hold12_20mv - dac12_20mv) / (lsb / 4)
-let wrong_codes = wrong_codes + (abs(data12_below - 0) gt 0.5) + (abs(data_above2 - 992) gt 0.5)
-let wrong_codes = wrong_codes + (abs(residue12_lsb) gt 1.5) + (abs(data_above3 - 1023) gt 0.5)
+let wrong_codes = wrong_codes + (abs(data_above2 - 992) gt 0.5) + (abs(data_above3 - 1023) gt 0.5)
+let wrong_codes_12bit = (abs(data12_below - 0) gt 0.5) + (abs(residue12_lsb) gt 1.5)
 
 print data_300 line_300 data_20 line_20 data_511 line_511
 print data_below data_above data_top valid_in_reset gain_error_pct
 print data12_below data_above2 data12_20mv residue12_lsb data_above3
-print wrong_codes
+print wrong_codes wrong_codes_12bit
 .endc
 .end

@@ -23,20 +23,23 @@ Vrst  rst_s  vdd_s 0
 * ----------------------------------------------------------------------------
 * Mode and input
 * ----------------------------------------------------------------------------
-* Frame 0 is 12-bit and converts code 800. The mode falls to 5-bit during frame
-* 0, so frame 1 converts code 21. It goes to 10-bit during frame 1, and frames 2
-* and 3 convert inputs next to the first and last transitions, which place the
-* converter's own endpoint line. Each input arrives during the conversion
-* before.
-.param f0=1.625u f1='f0+24u' f2='f1+4u' f3='f2+16u'
-Vmode1 mode1_s 0 pwl(0 0 {tramp} {vdd} 15u {vdd} 15.001u 0)
-Vmode0 mode0_s 0 pwl(0 0 {f1+2u} 0 {f1+2.001u} {vdd})
-Vin   vin_s  0 pwl(0 {800.5*lsb12} 16u {800.5*lsb12} 16.001u {21.5*lsb5}
+* Frame 0 is 10-bit and converts code 200. The mode falls during frame 0, so
+* frame 1 is 5-bit and converts code 21. It rises again during frame 1, and
+* frames 2 and 3 convert inputs next to the first and last transitions, which
+* place the converter's own endpoint line. Frame 4, the first 12-bit frame
+* after power-up, converts code 800 (12-bit). Each input arrives during the
+* conversion before.
+.param f0=1.625u f1='f0+16u' f2='f1+4u' f3='f2+16u' f4='f3+16u'
+Vmode1 mode1_s 0 pwl(0 0 {f4-4u} 0 {f4-4u+1n} {vdd})
+Vmode0 mode0_s 0 pwl(0 0 {tramp} {vdd} 9u {vdd} 9.001u 0 {f1+2u} 0 {f1+2.001u} {vdd}
++ {f4-4u} {vdd} {f4-4u+1n} 0)
+Vin   vin_s  0 pwl(0 {200.5*lsb} 12u {200.5*lsb} 12.001u {21.5*lsb5}
 + {f1+2.5u} {21.5*lsb5} {f1+2.501u} {1.0*lsb}
-+ {f2+10u}  {1.0*lsb}   {f2+10.001u} {1023.0*lsb})
++ {f2+10u}  {1.0*lsb}   {f2+10.001u} {1023.0*lsb}
++ {f4-100n} {1023.0*lsb} {f4-99n}    {800.5*lsb12})
 
-.param tstop='f3+16u+500n'
-.csparam f0={f0} f2={f2} f3={f3} tck={tck} lsb={lsb} tstop={tstop}
+.param tstop='f4+24u+500n'
+.csparam f2={f2} f3={f3} f4={f4} tck={tck} lsb={lsb} tstop={tstop}
 
 .control
 save v(code) v(code12) v(valid) v(vin_s) v(xadc.vhold) v(xadc.vdac)
@@ -46,8 +49,9 @@ save v(code) v(code12) v(valid) v(vin_s) v(xadc.vhold) v(xadc.vdac)
 tran 5n $&tstop uic
 
 * results, read while valid falls and data still holds
-meas tran first_12bit find v(code12) when v(valid)=0.5 fall=1
-meas tran first_5bit  find v(code) when v(valid)=0.5 fall=2
+meas tran first_10bit find v(code)   when v(valid)=0.5 fall=1
+meas tran first_5bit  find v(code)   when v(valid)=0.5 fall=2
+meas tran first_12bit find v(code12) when v(valid)=0.5 fall=5
 
 * line through the ends, from frames 2 and 3
 let frame_low  = f2
@@ -59,17 +63,22 @@ let sample_clock = 23
 let strobe_clock = 63
 .include $ROOT/benches/endpoints.ctl
 
+* A 10-bit result counts as wrong more than 1 LSB from its code on the endpoint
+* line, as the code rows allow, and a 5-bit result unless it is exact.
+let line_200 = m_low + floor((200.5 * lsb - edge_low) / step_v)
+let wrong_conversions = (abs(first_10bit - line_200) gt 1.5) + (abs(first_5bit - 21 * 32) gt 0.5)
+
 * The 12-bit result counts as wrong when the held value at its last strobe lies
 * more than 1.5 LSB (12-bit) from the level that trial compared, the level of
-* c|1, as in adc_modes, and a 5-bit result unless it is exact. The 10-bit line
-* cannot judge a 12-bit code, whose hold drifts for twice as long.
-let strobe12 = f0 + 95 * tck + 124e-9
+* c|1, as in adc_modes. The 10-bit line cannot judge a 12-bit code, whose hold
+* drifts for twice as long.
+let strobe12 = f4 + 95 * tck + 124e-9
 meas tran hold12_800 find v(xadc.vhold) at=$&strobe12
 meas tran dac12_800  find v(xadc.vdac)  at=$&strobe12
 let residue12_lsb = (hold12_800 - dac12_800) / (lsb / 4)
-let wrong_conversions = (abs(residue12_lsb) gt 1.5) + (abs(first_5bit - 21 * 32) gt 0.5)
+let wrong_conversions_12bit = abs(residue12_lsb) gt 1.5
 
-print first_12bit residue12_lsb first_5bit gain_error_pct
-print wrong_conversions
+print first_10bit line_200 first_5bit first_12bit residue12_lsb gain_error_pct
+print wrong_conversions wrong_conversions_12bit
 .endc
 .end

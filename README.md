@@ -56,7 +56,7 @@ every corner by block runs on the sign-off's own netlist, carries the records to
 transistors: 1000 mismatch draws over all codes and coherent sine records in both modes.
 
 Every figure of the datasheet and the table above comes from the run of `make test` on a clean
-clone of commit c502797 (42 minutes on 8 cores), except the power by block, which comes from
+clone of commit c502797 (48 minutes on 8 cores, with runs by hand beside it in its last ten minutes), except the power by block, which comes from
 `make power` at a9e06e2. That run ended with `signoff run signoff/dac_core.toml` in SIGNOFF PASS
 and `signoff run signoff/spidra.toml` in SIGNOFF FAIL, because adc_modes and adc_startup judged
 their 12-bit results on the 10-bit endpoint line and counted one result wrong each at fast (design

@@ -132,7 +132,7 @@ adds two clocks, so the first frame after reset tracks for 25 clocks in 10-bit m
 
 The sign-off runs every bench at three corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
 passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Every figure in this section comes from one
-run of `make test` on a clean clone of commit c502797 (42 minutes on 8 cores), except the
+run of `make test` on a clean clone of commit c502797 (48 minutes on 8 cores, with runs by hand beside it in its last ten minutes), except the
 wrong-conversion rows of adc_modes and adc_startup, whose criterion for 12-bit results changed
 after it (design notes, section 59) and which come from the run named in section 10, and the
 power by block, which comes from `make power` at a9e06e2. The source column says whether a figure
@@ -334,7 +334,9 @@ The items still open are listed below. signoff/pending holds the same.
   met.
 - The 12-bit codes 2047 and 2048 read 2 LSB high on the endpoint line at slow, against 1 LSB, and
   the model's 12-bit SNDR is 61.5 dB at fast, against 62 dB. Both are first figures with no design
-  attempt yet. The 12-bit yield of the modelled array, a stretch row, is far below 99 %.
+  attempt yet. The model's 12-bit INL (section 7) steps by up to 1.3 LSB at multiples of 512 codes,
+  the groups' bottom-plate wiring to vdac, and the hold drift at fast adds to the SNDR's loss. The
+  12-bit yield of the modelled array, a stretch row, is far below 99 % for the same steps.
 - The 12-bit carries of the 30 mismatch samples at slow reach 1.86 LSB (12-bit). No row judges
   them. At 0.1 % unit mismatch an ideal three-step array reaches 88.7 % yield.
 - adc_modes covers an over-range 12-bit input below zero only; the one above full scale is in the
@@ -342,4 +344,5 @@ The items still open are listed below. signoff/pending holds the same.
   test, not on transistors.
 - th, cmp, nol and dac_drv are not drawn. Their wiring loads are estimates (section 9), and the
   isolated p-wells' areas and ties in th and nol are estimates too.
-- The whole sign-off of c502797 took 42 minutes on 8 cores, above the 30 minutes that CI aims at.
+- The whole sign-off of c502797 took 48 minutes on 8 cores, with runs by hand beside it in its
+  last ten minutes, above the 30 minutes that CI aims at.

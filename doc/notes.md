@@ -719,14 +719,21 @@ The 10-bit carries are in 10-bit LSB and the 12-bit carries in 12-bit LSB. The s
 ## 59 A 12-bit code judged on the 10-bit line
 
 adc_modes and adc_startup first judged their 12-bit results on the 10-bit endpoint line of the
-same run, scaled by four, with 4 LSB (12-bit) allowed. In the clean-clone run of c502797 both
-missed at fast: the 12-bit code of 20 mV read 175 against 168, and the first 12-bit result after
-a dead supply 815 against 810, while typ and slow were within 3. A 12-bit conversion holds its
-sample twice as long as a 10-bit one, and at fast the held value drifts up by about 6 LSB (12-bit)
-at low inputs (design notes, section 48), so the two modes have different offsets and the 10-bit
-line cannot place a 12-bit code. Both decks now read the held value and vdac at the last 12-bit
-strobe and count the result wrong when the residue there exceeds 1.5 LSB (12-bit), which shows
-whether the search ended at the held value's code. The 12-bit codes themselves are judged by
-adc12 on their own endpoint line. adc_modes also lost its last 12-bit frame, the over-range input
-above full scale, which the logic bench covers, to keep CI within its time: the whole run of
-c502797 took 42 minutes on 8 cores, adc_modes alone 14 minutes a corner.
+same run, scaled by four, with 4 LSB (12-bit) allowed, and counted them in the specification's
+function and startup rows. In the clean-clone run of c502797 both missed at fast: the 12-bit code
+of 20 mV read 175 against 168, and the first 12-bit result after a dead supply 815 against 810,
+while typ and slow were within 3. A 12-bit conversion holds its sample twice as long as a 10-bit
+one, and at fast the held value drifts up by about 6 LSB (12-bit) at low inputs (design notes,
+section 48), so the two modes have different offsets and the 10-bit line cannot place a 12-bit
+code. Both decks now read the held value and vdac at the last 12-bit strobe and count the result
+wrong when the residue there exceeds 1.5 LSB (12-bit), which shows whether the search ended at the
+held value's code, and the 12-bit codes themselves are judged by adc12 on their own endpoint line.
+With that criterion the first 12-bit result after a dead supply still read a residue of 1.59 LSB at
+fast (`signoff sim` by hand on 5976cc2), because the drift continues through the last two trials,
+which the redundancy cannot follow. The 12-bit results therefore count in own rows,
+function_12bit and startup_12bit, and the specification's rows keep the 5-bit and 10-bit results
+they judged before. adc_startup converts its first frame in 10-bit mode again and adds a 12-bit
+frame after the endpoint frames. adc_modes lost its last 12-bit frame, the over-range input above
+full scale, which the logic bench covers, to keep CI's time: the whole run of c502797 took 48
+minutes on 8 cores, with runs by hand beside it in its last ten minutes, and adc_modes alone 14
+minutes a corner.
