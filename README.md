@@ -21,8 +21,7 @@ bits in three.
 ```
 
 The main results are listed in the following table, over the typ, slow and fast corners. They come
-from the run of `make test` on a clean clone of commit c502797 named in section 1, except the
-wrong-conversion rows, which come from the run named there too. The datasheet,
+from the runs named in section 1. The datasheet,
 [doc/datasheet.md](doc/datasheet.md), holds the rest.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
@@ -33,7 +32,7 @@ wrong-conversion rows, which come from the run named there too. The datasheet,
 | 12-bit DNL at the carries 127-128 and 2047-2048 | 0.121 | 0.121 | 0.408 | LSB (12-bit) | <= 0.6 (own) | extracted core |
 | Code error at 31, 32, 511, 512 on the endpoint line | 0 | 0 | 1 | LSB | <= 1 | extracted core |
 | 12-bit code error at 127, 128, 2047, 2048 on the endpoint line | 1 | 1 | 2 | LSB (12-bit) | <= 1 (own, open) | extracted core |
-| Wrong conversions: 5-bit, modes, reset, dead supply | | 0 | 0 | | 0 | extracted core |
+| Wrong 5-bit and 10-bit conversions: modes, reset, dead supply | | 0 | 0 | | 0 | extracted core |
 | Comparator noise, boost low | 0.090 | 0.093 | 0.108 | mV rms | <= 0.2 | schematic |
 | Comparator noise, boost high | 0.072 | 0.077 | 0.091 | mV rms | <= 0.10 | schematic |
 | Sampling error, 29.3 kHz full-scale sine, slow | | 0.344 | | LSB | <= 0.5 | schematic |
@@ -56,18 +55,22 @@ every corner by block runs on the sign-off's own netlist, carries the records to
 transistors: 1000 mismatch draws over all codes and coherent sine records in both modes.
 
 Every figure of the datasheet and the table above comes from the run of `make test` on a clean
-clone of commit c502797 (48 minutes on 8 cores, with runs by hand beside it in its last ten minutes), except the power by block, which comes from
-`make power` at a9e06e2. That run ended with `signoff run signoff/dac_core.toml` in SIGNOFF PASS
-and `signoff run signoff/spidra.toml` in SIGNOFF FAIL, because adc_modes and adc_startup judged
-their 12-bit results on the 10-bit endpoint line and counted one result wrong each at fast (design
-notes, section 59). They now judge a 12-bit result by its residue at the last strobe, and the run
-named in section 10 of the datasheet holds the verdict of the present commit. The converter is not
-signed off. Every row of the specification is met at every corner and in its mismatch samples in
-the runs named. signoff/pending lists the rows still open: the raw code error against ideal
-centres, the hold node at the last decision at fast (1.53 LSB against 0.25 after four recorded
-attempts, a hold-node leakage of about 100 pA at 85 C from four devices, design notes section 48),
-the 12-bit codes at slow (2 LSB against 1) and the model's 12-bit SNDR at fast (61.5 against 62 dB),
-both first figures with no design attempt yet. Simulator stops with a collapsed time step at the
+clone of commit c502797 (48 minutes on 8 cores, with runs by hand beside it in its last ten
+minutes), except the wrong conversions of adc_modes and adc_startup, which come from `signoff sim`
+runs at the three corners of adc_startup on c284008 and of adc_modes on 5976cc2 (c284008 only
+splits its results into 10-bit and 12-bit figures), and the power by block, which comes from
+`make power` at a9e06e2. The run of c502797 ended with `signoff run signoff/dac_core.toml` in
+SIGNOFF PASS and `signoff run signoff/spidra.toml` in SIGNOFF FAIL, because adc_modes and
+adc_startup then counted their 12-bit results, judged on the 10-bit endpoint line, in the
+specification's function and startup rows, and one of each missed at fast (design notes, section
+59). The 12-bit results now count in own rows. The converter is not signed off. Every row of the
+specification is met at every corner and in its mismatch samples in the runs named.
+signoff/pending lists the rows still open: the raw code error against ideal centres, the hold node
+at the last decision at fast (1.53 LSB against 0.25 after four recorded attempts, a hold-node
+leakage of about 100 pA at 85 C from four devices, design notes section 48), the 12-bit codes at
+slow (2 LSB against 1), the model's 12-bit SNDR at fast (61.5 against 62 dB) and the first 12-bit
+result after a dead supply at fast, the last three first figures with no design attempt yet, and
+three parts of the 12-bit coverage not built. Simulator stops with a collapsed time step at the
 diode of th's isolated p-well were met again and are described in the design notes, sections 42,
 44, 45 and 49; the present isolation ties its n-well to vss.
 

@@ -132,10 +132,11 @@ adds two clocks, so the first frame after reset tracks for 25 clocks in 10-bit m
 
 The sign-off runs every bench at three corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
 passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Every figure in this section comes from one
-run of `make test` on a clean clone of commit c502797 (48 minutes on 8 cores, with runs by hand beside it in its last ten minutes), except the
-wrong-conversion rows of adc_modes and adc_startup, whose criterion for 12-bit results changed
-after it (design notes, section 59) and which come from the run named in section 10, and the
-power by block, which comes from `make power` at a9e06e2. The source column says whether a figure
+run of `make test` on a clean clone of commit c502797 (48 minutes on 8 cores, with runs by hand
+beside it in its last ten minutes), except the rows of adc_modes and adc_startup, whose 12-bit
+results moved to own rows after it (design notes, section 59) and which come from `signoff sim`
+runs at the three corners of adc_startup on c284008 and of adc_modes on 5976cc2, and the power by
+block, which comes from `make power` at a9e06e2. The source column says whether a figure
 comes from the model, the schematic or the extracted layout. Benches that hold the array simulate
 dac_core as extracted from its layout (capacitance only), while th, cmp, nol and dac_drv are
 schematics with estimated wire loads (section 9). The minimum and maximum are over the three
@@ -155,6 +156,8 @@ following table.
 | Gain error at code 512, before endpoint removal | -4.08 | -3.44 | -3.06 | LSB | | extracted core, dac |
 | p, the model's definition | 0.296 | 0.328 | 0.328 | units | | extracted core, model |
 | Wrong 5-bit conversions of 16 at 250 kS/s | | 0 | 0 | | 0 | extracted core, adc5 |
+| Wrong 5-bit and 10-bit conversions, mode changes, over-range, reset | | 0 | 0 | | 0 | extracted core, adc_modes |
+| Wrong first 5-bit and 10-bit results from a dead supply | | 0 | 0 | | 0 | extracted core, adc_startup |
 | Comparator input-referred noise, boost low | 0.090 | 0.093 | 0.108 | mV rms | <= 0.2 | schematic, cmp_noise |
 | Input pair flicker, boost low | 0.036 | 0.037 | 0.040 | mV rms | | schematic, cmp_noise |
 | Input pair and load white noise, boost low | 0.079 | 0.081 | 0.091 | mV rms | | schematic, cmp_noise |
@@ -182,6 +185,8 @@ The characteristics of the 12-bit mode are listed in the following table, in 12-
 | 12-bit DNL at 127-128 and 2047-2048, worst | 0.121 | 0.121 | 0.408 | LSB | <= 0.6 (own row) | extracted core, dac |
 | The same, 30 mismatch samples at slow | 0.115 | | 1.86 | LSB | none | extracted core, dac |
 | Code error at 127, 128, 2047, 2048 on the endpoint line | 1 | 1 | 2 | LSB | <= 1 (own row, missed at slow) | extracted core, adc12 |
+| Residue at the last strobe, 12-bit frame of adc_modes (20 mV) | 0.14 | 0.57 | 0.57 | LSB | <= 1.5 (own row) | extracted core, adc_modes |
+| Residue at the last strobe, first 12-bit result after a dead supply | -0.42 | -0.42 | 1.58 | LSB | <= 1.5 (own row, missed at fast) | extracted core, adc_startup |
 | Gain error against the ideal line | -0.81 | -0.81 | -0.69 | % | | extracted core, adc12 |
 | Comparator input-referred noise, boost high | 0.072 | 0.077 | 0.091 | mV rms | <= 0.10 (own row) | schematic, cmp_noise |
 | Analog power, 12-bit mode, from vdd and vref | 9.07 | 15.93 | 32.16 | uW | <= 20 at typ (own row) | extracted core, adc12 |
@@ -333,8 +338,9 @@ The items still open are listed below. signoff/pending holds the same.
   comparator's vhold device charge vhold at 85 C (design notes, section 48). The conversion rows are
   met.
 - The 12-bit codes 2047 and 2048 read 2 LSB high on the endpoint line at slow, against 1 LSB, and
-  the model's 12-bit SNDR is 61.5 dB at fast, against 62 dB. Both are first figures with no design
-  attempt yet. The model's 12-bit INL (section 7) steps by up to 1.3 LSB at multiples of 512 codes,
+  the model's 12-bit SNDR is 61.5 dB at fast, against 62 dB, and the first 12-bit result after a
+  dead supply ends 1.58 LSB from its held value at fast, against 1.5. These are first figures with
+  no design attempt yet. The model's 12-bit INL (section 7) steps by up to 1.3 LSB at multiples of 512 codes,
   the groups' bottom-plate wiring to vdac, and the hold drift at fast adds to the SNDR's loss. The
   12-bit yield of the modelled array, a stretch row, is far below 99 % for the same steps.
 - The 12-bit carries of the 30 mismatch samples at slow reach 1.86 LSB (12-bit). No row judges
