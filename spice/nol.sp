@@ -95,8 +95,8 @@ XMs2on  s2      sa      vneg vneg sg13_lv_nmos w=0.6u  l=0.13u ng=1
 
 * The NMOS devices at vneg sit in an isolated p-well tied to vneg, so that no
 * n+ junction below vss faces the substrate. The n-isolation is tied to vss,
-* not vdd as in th, which reverses the well junction by -vneg alone. With it
-* at vdd the dac bench's operating point at ss, 1.08 V, 0 C went to NaN.
+* as in th, which reverses the well junction by -vneg alone. With it at vdd
+* the dac bench's operating point at ss, 1.08 V, 0 C went to NaN.
 Xiso    vneg    vss     vss isolbox w=6u l=5u                         $ five small devices and a well tie
 
 * ----------------------------------------------------------------------------
