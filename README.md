@@ -39,8 +39,8 @@ from the runs named in section 1. The datasheet,
 | Hold node at the last decision | 0.159 | 0.203 | 1.534 | LSB | <= 0.25 (own, open at fast) | schematic |
 | Analog power, 10-bit and 12-bit mode, typ | | 7.47 and 15.9 | | uW | <= 10 and <= 20 (own) | extracted core |
 | Logic power, 10-bit mode, typ | | 7.84 | | uW | <= 8 (own) | routed netlist |
-| Model SNDR, 10-bit and 12-bit | 58.4 and 61.5 dB | | | | >= 56 and >= 62 dB (own, open at fast) | model |
-| Model yield, 10-bit and 12-bit (1000 draws at 1.08 V) | 100 and 0 % | | 100 and 31.4 % | | >= 99 %, 12-bit stretch | model |
+| Model SNDR, 10-bit and 12-bit | 58.4 and 61.5 | 59.1 and 63.9 | 59.3 and 64.8 | dB | >= 56 and >= 62 dB (own, open at fast) | model |
+| Model yield, 10-bit and 12-bit (1000 draws at 1.08 V) | 100 and 0 % | 100 and 0.6 % | 100 and 31.4 % | | >= 99 %, 12-bit stretch | model |
 | Open: raw code error against ideal centres | 4 | 4 | 5 | LSB | <= 1 (own) | extracted core |
 | Drawn core area | | 14024 | | um2 | | layout |
 
@@ -63,7 +63,9 @@ splits its results into 10-bit and 12-bit figures), and the power by block, whic
 SIGNOFF PASS and `signoff run signoff/spidra.toml` in SIGNOFF FAIL, because adc_modes and
 adc_startup then counted their 12-bit results, judged on the 10-bit endpoint line, in the
 specification's function and startup rows, and one of each missed at fast (design notes, section
-59). The 12-bit results now count in own rows. The converter is not signed off. Every row of the
+59). The 12-bit results now count in own rows, and the clean-clone run of 49fc000 ended with
+dac_core in SIGNOFF PASS and the converter in SIGNOFF OPEN, 32 of its 37 items passed and every
+planted fault caught, in 48 minutes on 8 cores. The converter is not signed off. Every row of the
 specification is met at every corner and in its mismatch samples in the runs named.
 signoff/pending lists the rows still open: the raw code error against ideal centres, the hold node
 at the last decision at fast (1.53 LSB against 0.25 after four recorded attempts, a hold-node

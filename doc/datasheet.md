@@ -350,5 +350,6 @@ The items still open are listed below. signoff/pending holds the same.
   test, not on transistors.
 - th, cmp, nol and dac_drv are not drawn. Their wiring loads are estimates (section 9), and the
   isolated p-wells' areas and ties in th and nol are estimates too.
-- The whole sign-off of c502797 took 48 minutes on 8 cores, with runs by hand beside it in its
-  last ten minutes, above the 30 minutes that CI aims at.
+- The whole `make test` of 49fc000 on a clean clone took 48 minutes on 8 cores with nothing beside
+  it, above the 30 minutes that CI aims at. It ended with dac_core in SIGNOFF PASS and the converter
+  in SIGNOFF OPEN, 32 of its 37 items passed and every planted fault caught.
