@@ -120,20 +120,30 @@ class Runner:
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
-def level_deck(runner, codes):
-    """levels.sp with word sources and strobes for the codes, 1 us each."""
-    lines = [(ROOT / "model" / "levels.sp").read_text(), "* words: LSB word at 1000k+378 ns, MSB word at 1000k+878 ns"]
+def word_sources(events):
+    """pwl sources of the five word bits, from (time in ns, word) events in time order.
+    Each bit changes only where it differs from its last value, with a 1 ns edge."""
+    lines = []
     for bit in range(5):
         points = ["0 0"]
         level = 0
-        for index, code in enumerate(codes):
-            for time_ns, value in ((1000 * index + 378, (code >> bit) & 1),
-                                   (1000 * index + 878, (code >> (bit + 5)) & 1)):
-                if value != level:
-                    points.append(f"{time_ns}n {'{vdd}' if level else 0}")
-                    points.append(f"{time_ns + 1}n {'{vdd}' if value else 0}")
-                    level = value
+        for time_ns, word in events:
+            value = (int(word) >> bit) & 1
+            if value != level:
+                points.append(f"{time_ns}n {'{vdd}' if level else 0}")
+                points.append(f"{time_ns + 1}n {'{vdd}' if value else 0}")
+                level = value
         lines.append(f"Vw{bit} w{bit}_s 0 pwl({' '.join(points)})")
+    return lines
+
+
+def level_deck(runner, codes):
+    """levels.sp with word sources and strobes for the codes, 1 us each."""
+    lines = [(ROOT / "model" / "levels.sp").read_text(), "* words: LSB word at 1000k+378 ns, MSB word at 1000k+878 ns"]
+    events = []
+    for index, code in enumerate(codes):
+        events += [(1000 * index + 378, code & 31), (1000 * index + 878, (code >> 5) & 31)]
+    lines += word_sources(events)
 
     lines.append(f".tran 1n {1000 * len(codes) + 150}n 0 2n")
     for index, code in enumerate(codes):
@@ -146,20 +156,11 @@ def level_deck(runner, codes):
 def three_step_deck(runner, codes):
     """levels.sp in its three-step sequence, 1.5 us a code: the words {F, 000}, L and
     M at 1500k+378, +878 and +1378 ns, each step's level read in its share clock."""
-    words = np.stack(model.step_words(np.asarray(codes)), axis=1)     # code, step, bit
+    bits = np.stack(model.step_words(np.asarray(codes)), axis=1)      # code, step, bit
+    words = (bits << np.arange(5)).sum(axis=2)
     lines = [(ROOT / "model" / "levels.sp").read_text()]
-    for bit in range(5):
-        points = ["0 0"]
-        level = 0
-        for index in range(len(codes)):
-            for step in range(3):
-                time_ns = 1500 * index + 500 * step + 378
-                value = int(words[index, step, bit])
-                if value != level:
-                    points.append(f"{time_ns}n {'{vdd}' if level else 0}")
-                    points.append(f"{time_ns + 1}n {'{vdd}' if value else 0}")
-                    level = value
-        lines.append(f"Vw{bit} w{bit}_s 0 pwl({' '.join(points)})")
+    lines += word_sources([(1500 * index + 500 * step + 378, words[index, step])
+                           for index in range(len(codes)) for step in range(3)])
 
     # With a 2 ns or 1 ns maximum step the run stopped at fast with a collapsed step
     # on vdd, 2.7 ns after a share edge of step 1 while the tail is off.

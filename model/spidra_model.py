@@ -552,19 +552,15 @@ def sndr_db(samples, cycles):
     return 10 * math.log10(signal / rest)
 
 
-def sine_record(converter, points, cycles, seed, amplitude_dbfs=-0.5):
+def sine_record(converter, points, cycles, seed, amplitude_dbfs=-0.5, conversion=None):
+    """Codes of a coherent sine, 10-bit unless another conversion is given."""
     rng = np.random.default_rng(seed)
     full = converter.vref / 2
     amplitude = full * 10 ** (amplitude_dbfs / 20)
     phase = 2 * np.pi * cycles * np.arange(points) / points
     vin = full + amplitude * np.sin(phase + 0.1)
-    return convert(converter, vin, rng)
+    return (conversion or convert)(converter, vin, rng)
 
 
 def sine_record_12bit(converter, points, cycles, seed, amplitude_dbfs=-0.5):
-    rng = np.random.default_rng(seed)
-    full = converter.vref / 2
-    amplitude = full * 10 ** (amplitude_dbfs / 20)
-    phase = 2 * np.pi * cycles * np.arange(points) / points
-    vin = full + amplitude * np.sin(phase + 0.1)
-    return convert_12bit(converter, vin, rng)
+    return sine_record(converter, points, cycles, seed, amplitude_dbfs, convert_12bit)
