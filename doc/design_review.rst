@@ -316,6 +316,12 @@ brackets are the review's own.
      - noise and own rows noise_boost and power_gated, cmp_noise printing the flicker, white and
        latch terms in both settings, decisions and preamp_stability in both settings, and the
        logic bench for bias_en and boost.
+   * - 33
+     - The carry rows hold the comparator's other input at 0.25 V; in conversion it lies at the
+       carry, and the 31-32 carry at fast reads larger.
+     - minor
+     - Each carry row names this condition.
+     - Datasheet sections 5 and 6.
 
 6 Review of the 12-bit mode
 ===========================

@@ -27,9 +27,9 @@ from the runs named in section 1. The datasheet,
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
 | Resolution, rate | | 10 bits at 62.5 kS/s, 12 bits at 41.7 kS/s, 5 bits at 250 kS/s | | | | |
-| DNL at the carries 31-32 and 511-512 | 0.029 | 0.029 | 0.092 | LSB | <= 0.6 | extracted core |
+| DNL at the carries 31-32 and 511-512, comparator's hold-side input at 0.25 V | 0.029 | 0.029 | 0.092 | LSB | <= 0.6 | extracted core |
 | The same, 30 mismatch samples at slow | 0.026 | | 0.467 | LSB | <= 1 | extracted core |
-| 12-bit DNL at the carries 127-128 and 2047-2048 | 0.121 | 0.121 | 0.408 | LSB (12-bit) | <= 0.6 (own) | extracted core |
+| 12-bit DNL at the carries 127-128 and 2047-2048, hold-side input at 0.25 V | 0.121 | 0.121 | 0.408 | LSB (12-bit) | <= 0.6 (own) | extracted core |
 | Code error at 31, 32, 511, 512 on the endpoint line | 0 | 0 | 1 | LSB | <= 1 | extracted core |
 | 12-bit code error at 127, 128, 2047, 2048 on the endpoint line | 1 | 1 | 2 | LSB (12-bit) | <= 1 (own, open) | extracted core |
 | Wrong 5-bit and 10-bit conversions: modes, reset, dead supply | | 0 | 0 | | 0 | extracted core |

@@ -148,9 +148,9 @@ following table.
 | Resolution | | 10, 12 or 5 | | bits | | |
 | Conversion rate, 10-bit, 12-bit and 5-bit | | 62.5, 41.7 and 250 | | kS/s | | |
 | Input range | 0 | | 0.5 | V | | |
-| DNL at 31-32 and 511-512, worst | 0.029 | 0.029 | 0.092 | LSB | <= 0.6 | extracted core, dac |
-| The same, 30 mismatch samples at slow | 0.026 | | 0.467 | LSB | <= 1 | extracted core, dac |
-| The same at 1.0 V, typ (stretch) | | 0.043 | | LSB | <= 1 | extracted core, dac |
+| DNL at 31-32 and 511-512, worst, comparator's hold-side input at 0.25 V | 0.029 | 0.029 | 0.092 | LSB | <= 0.6 | extracted core, dac |
+| The same, hold-side input at 0.25 V, 30 mismatch samples at slow | 0.026 | | 0.467 | LSB | <= 1 | extracted core, dac |
+| The same, hold-side input at 0.25 V, at 1.0 V, typ (stretch) | | 0.043 | | LSB | <= 1 | extracted core, dac |
 | Code error at 31, 32, 511, 512 after endpoint removal | 0 | 0 | 1 | LSB | <= 1 | extracted core, adc10 |
 | Code error at the same codes against ideal centres | 4 | 4 | 5 | LSB | <= 1 (own row, missed) | extracted core, adc10 |
 | Gain error at code 512, before endpoint removal | -4.08 | -3.44 | -3.06 | LSB | | extracted core, dac |
@@ -174,7 +174,7 @@ following table.
 | Largest vdd - vneg on the S2 gate rail | 1.271 | 1.414 | 1.545 | V | <= 1.6 (own row) | schematic, dac |
 | Analog power, 10-bit mode, from vdd and vref | 4.67 | 7.47 | 14.16 | uW | <= 20 and <= 10 (own row) at typ | extracted core, adc10 |
 | Logic power at 4 MHz, 10-bit mode, typ, routed netlist | | 7.84 | | uW | <= 8 (own row) | flow |
-| Model carry DNL against the transistors | 0.079 | 0.114 | 0.114 | LSB | <= 0.2 | model, model |
+| Model carry DNL against the transistors, hold-side input at 0.25 V | 0.079 | 0.114 | 0.114 | LSB | <= 0.2 | model, model |
 | Model yield, 1000 draws at 1.08 V | 100 | | 100 | % | >= 99 | model, model |
 | Model SNDR, 10-bit, -0.5 dBFS sine (stretch) | 58.41 | 59.13 | 59.33 | dB | >= 56 | model, model |
 
@@ -182,31 +182,32 @@ The characteristics of the 12-bit mode are listed in the following table, in 12-
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source, bench |
 |---|---|---|---|---|---|---|
-| 12-bit DNL at 127-128 and 2047-2048, worst | 0.121 | 0.121 | 0.408 | LSB | <= 0.6 (own row) | extracted core, dac |
-| The same, 30 mismatch samples at slow | 0.115 | | 1.86 | LSB | none | extracted core, dac |
+| 12-bit DNL at 127-128 and 2047-2048, worst, comparator's hold-side input at 0.25 V | 0.121 | 0.121 | 0.408 | LSB | <= 0.6 (own row) | extracted core, dac |
+| The same, hold-side input at 0.25 V, 30 mismatch samples at slow | 0.115 | | 1.86 | LSB | none | extracted core, dac |
 | Code error at 127, 128, 2047, 2048 on the endpoint line | 1 | 1 | 2 | LSB | <= 1 (own row, missed at slow) | extracted core, adc12 |
 | Residue at the last strobe, 12-bit frame of adc_modes (20 mV) | 0.14 | 0.57 | 0.57 | LSB | <= 1.5 (own row) | extracted core, adc_modes |
 | Residue at the last strobe, first 12-bit result after a dead supply | -0.42 | -0.42 | 1.58 | LSB | <= 1.5 (own row, missed at fast) | extracted core, adc_startup |
 | Gain error against the ideal line | -0.81 | -0.81 | -0.69 | % | | extracted core, adc12 |
 | Comparator input-referred noise, boost high | 0.072 | 0.077 | 0.091 | mV rms | <= 0.10 (own row) | schematic, cmp_noise |
 | Analog power, 12-bit mode, from vdd and vref | 9.07 | 15.93 | 32.16 | uW | <= 20 at typ (own row) | extracted core, adc12 |
-| Model carry DNL against the transistors | 0.048 | 0.048 | 0.117 | LSB | <= 0.2 (own row) | model, model |
+| Model carry DNL against the transistors, hold-side input at 0.5 V | 0.048 | 0.048 | 0.117 | LSB | <= 0.2 (own row) | model, model |
 | Model SNDR, -0.5 dBFS sine | 61.52 | 63.87 | 64.83 | dB | >= 62 (own row, missed at fast) | model, model |
 | Model yield, 1000 draws at 1.08 V (stretch) | 0 | 0.6 | 31.4 | % | >= 99 | model, model |
 | Model yield of an ideal three-step array, same draws | | 88.7 | | % | | model, model |
 | Unit area for 99 % on an ideal array | | 290 | | um2 | | model, model |
 
-The noise figure is the root sum of the input pair's flicker and white noise from .noise, referred
-through the preamplifier's gain, and of the StrongARM's integration-phase noise referred through the
-same gain. ngspice has no periodic noise analysis and its devices are silent in transient, so every
-term is an estimate from .noise. The white term includes the loads, and the loads' own flicker
-(under 0.009 mV) is printed apart. boost raises the tail current 3.7 times and switches 390 fF onto
-each preamplifier output, so the gain stays and the white term falls. The hold node's movement at
-the last decision is met at slow and typ since the vhold side of the input pair is neutralised,
-and at fast about 100 pA of leakage from four devices charges vhold (design notes, section 48).
-The same drift limits the model's 12-bit SNDR at fast. The 12-bit yield of the modelled array is
-low because its nominal INL is 0.86 to 4.2 LSB before any mismatch is drawn. The analog power at
-slow and fast is printed for reference, and the limits hold at typ.
+In conversion the held input lies at the carry, so the 31-32 carry at the fast corner is larger than
+the table gives. The noise figure is the root sum of the input pair's flicker and white noise from
+.noise, referred through the preamplifier's gain, and of the StrongARM's integration-phase noise
+referred through the same gain. ngspice has no periodic noise analysis and its devices are silent in
+transient, so every term is an estimate from .noise. The white term includes the loads, and the
+loads' own flicker (under 0.009 mV) is printed apart. boost raises the tail current 3.7 times and
+switches 390 fF onto each preamplifier output, so the gain stays and the white term falls. The hold
+node's movement at the last decision is met at slow and typ since the vhold side of the input pair
+is neutralised, and at fast about 100 pA of leakage from four devices charges vhold (design notes,
+section 48). The same drift limits the model's 12-bit SNDR at fast. The 12-bit yield of the modelled
+array is low because its nominal INL is 0.86 to 4.2 LSB before any mismatch is drawn. The analog
+power at slow and fast is printed for reference, and the limits hold at typ.
 
 ## 6 The model
 
@@ -225,9 +226,10 @@ netlist gives the unit area and the wiring of each group and of Ct to vdac, and 
 library gives sigma(dC/C) = 1 %/sqrt(area in um2), 0.1 % for a unit. A run of the DAC with its
 comparator load gives Ctot from the cleared step of word 16, h from the shared step of code 16, and
 b1 and b2 from code 0. The three th runs at 0.05, 0.25 and 0.45 V give the pedestal and the drift
-over a conversion, and the cmp_noise bench gives the comparator noise. The same DAC run holds codes
-0, 31, 32, 511, 512 and 1023, whose transistor carry DNL is the figure that the model must match.
-The parameters of the three corners are listed in the following table, in units of one array unit.
+over a conversion, and the cmp_noise bench gives the comparator noise. The same DAC run, with the
+comparator's other input at 0.25 V, holds codes 0, 31, 32, 511, 512 and 1023, whose transistor carry
+DNL is the figure that the model must match. The parameters of the three corners are listed in the
+following table, in units of one array unit.
 
 | Parameter | typ | slow | fast |
 |---|---|---|---|
