@@ -1,7 +1,10 @@
-Spidra adc_modes: every mode, mode changes, over-range and reset
+Spidra adc_modes: 5-bit and 10-bit modes, mode changes, over-range and reset
 * ============================================================================
-* adc_modes.sp  -  Whole ADC through modes, over-range and reset
+* adc_modes.sp  -  Whole ADC through the 5-bit and 10-bit modes, over-range
+*                  and reset
 * ============================================================================
+* The changes into and out of 12-bit mode are in adc_modes12, so that neither
+* deck runs for much more than 100 us of circuit time.
 
 .include $ROOT/benches/adc_rig.inc
 .param vdd=1.2 vref=0.5
@@ -12,35 +15,23 @@ Spidra adc_modes: every mode, mode changes, over-range and reset
 * after rst_n is released and is 10-bit. Frames 1 to 3 are 5-bit, 4 and 5 are
 * 10-bit, frame 5 is cut by a reset, and frame 6 starts at the third edge after
 * the release. Frames 7 and 8 convert inputs next to the first and last
-* transitions, which place the converter's own endpoint line. Frames 9 to 12 are
-* 12-bit, 5-bit, 12-bit and 10-bit, and each change of mode comes with a
-* full-scale step of the input, which arrives just after the last strobe of the
-* frame before.
-.param t10=16u t5=4u t12=24u t0=875n tck=250n
+* transitions, which place the converter's own endpoint line.
+.param t10=16u t5=4u t0=875n tck=250n
 .param ts1='t0+t10' ts4='ts1+3*t5' ts5='ts4+t10'
 .param trst=51.9u trel=52.45u ts6=53.125u
-.param ts9='ts6+3*t10' ts10='ts9+t12' ts11='ts10+t5' ts12='ts11+t12'
 
 * reset at start and in the middle of frame 5
 Vrst  rst_s  0 pwl(0 0 300n 0 301n {vdd} {trst} {vdd} {trst+1n} 0 {trel} 0 {trel+1n} {vdd})
 
-* mode, 10-bit to 5-bit inside frame 0, 5-bit to 10-bit inside frame 3, then
-* 12-bit, 5-bit, 12-bit and 10-bit from frame 9
-Vmode1 mode1_s 0 pwl(0 0
-+ {ts9-4u}  0     {ts9-4u+1n}  {vdd}
-+ {ts10-4u} {vdd} {ts10-4u+1n} 0
-+ {ts11-2u} 0     {ts11-2u+1n} {vdd}
-+ {ts12-4u} {vdd} {ts12-4u+1n} 0)
+* mode, 10-bit to 5-bit inside frame 0, 5-bit to 10-bit inside frame 3
+Vmode1 mode1_s 0 0
 Vmode0 mode0_s 0 pwl(0 {vdd} {t0+8u} {vdd} {t0+8.001u} 0
-+ {ts1+2*t5+2u} 0 {ts1+2*t5+2.001u} {vdd}
-+ {ts9-4u}  {vdd} {ts9-4u+1n}  0
-+ {ts12-4u} 0     {ts12-4u+1n} {vdd})
++ {ts1+2*t5+2u} 0 {ts1+2*t5+2.001u} {vdd})
 
 * input
 * 300 in 10-bit mode, then 5-bit conversions below 0 V, above Vref and at code 31.
 * Frame 4 tracks a full-scale step down to code 20 that starts with its track
 * window, frame 6 converts 511 after the reset, and frames 7 and 8 the ends.
-* Frames 9 to 12 convert -20 mV, 0.52 V, 20 mV and 0.52 V.
 Vin vin_s 0 pwl(0 {300.5*lsb}
 + {t0+10u}      {300.5*lsb}  {t0+10.001u}      -20m
 + {ts1+2.5u}    -20m         {ts1+2.501u}      0.52
@@ -48,17 +39,13 @@ Vin vin_s 0 pwl(0 {300.5*lsb}
 + {ts4+10n}     {31.5*lsb5}  {ts4+11n}         {20.5*lsb}
 + {ts4+10u}     {20.5*lsb}   {ts4+10.001u}     {511.5*lsb}
 + {ts6+10u}     {511.5*lsb}  {ts6+10.001u}     {1.0*lsb}
-+ {ts6+t10+10u} {1.0*lsb}    {ts6+t10+10.001u} {1023.0*lsb}
-+ {ts9-100n}    {1023.0*lsb} {ts9-99n}         -20m
-+ {ts10-100n}   -20m         {ts10-99n}        0.52
-+ {ts11-100n}   0.52         {ts11-99n}        20m
-+ {ts12-100n}   20m          {ts12-99n}        0.52)
++ {ts6+t10+10u} {1.0*lsb}    {ts6+t10+10.001u} {1023.0*lsb})
 
-.param tstop='ts12+t10+500n'
-.csparam ts6={ts6} t10={t10} tck={tck} lsb={lsb} trst={trst} tstop={tstop} vdd={vdd} ts11={ts11}
+.param tstop='ts6+3*t10+500n'
+.csparam ts6={ts6} t10={t10} tck={tck} lsb={lsb} trst={trst} tstop={tstop} vdd={vdd}
 
 .control
-save v(code) v(code12) v(valid) v(vin_s) v(xadc.vhold) v(xadc.vdac)
+save v(code) v(valid) v(vin_s) v(xadc.vhold) v(xadc.vdac)
 * Every node starts at 0 V with the supplies, so the run skips the operating
 * point. ngspice reached that point only through its transient fallback, as the
 * hold-gate rail and Ct float behind capacitors and junctions in a dead circuit.
@@ -71,10 +58,6 @@ meas tran data_above find v(code) when v(valid)=0.5 fall=3
 meas tran data_top   find v(code) when v(valid)=0.5 fall=4
 meas tran data_20    find v(code) when v(valid)=0.5 fall=5
 meas tran data_511   find v(code) when v(valid)=0.5 fall=6
-meas tran data12_below find v(code12) when v(valid)=0.5 fall=9
-meas tran data_above2  find v(code)   when v(valid)=0.5 fall=10
-meas tran data12_20mv  find v(code12) when v(valid)=0.5 fall=11
-meas tran data_above3  find v(code)   when v(valid)=0.5 fall=12
 
 * valid must stay low from the reset until frame 6 ends
 let valid_end = ts6 + t10 - 10e-9
@@ -100,24 +83,8 @@ let wrong_codes = wrong_codes + (abs(data_511 - line_511) gt 1.5)
 let wrong_codes = wrong_codes + (abs(data_below - 0) gt 0.5) + (abs(data_above - 992) gt 0.5)
 let wrong_codes = wrong_codes + (abs(data_top - 992) gt 0.5) + (valid_in_reset gt vdd / 2)
 
-* The 10-bit line cannot judge a 12-bit code: at fast the held value drifts
-* for twice as long in a 12-bit conversion, and the 12-bit code of 20 mV read
-* 7 LSB above the 10-bit line's. A 12-bit result counts as wrong when the held
-* value at its last strobe lies more than 1.5 LSB (12-bit) from the level that
-* trial compared, the level of c|1, so the search did not end at the held
-* value's code. adc12 judges the 12-bit codes on their own endpoint line. The
-* 12-bit results count in wrong_codes_12bit, and the 5-bit and 10-bit ones in
-* wrong_codes.
-let strobe12 = ts11 + 95 * tck + 124e-9
-meas tran hold12_20mv find v(xadc.vhold) at=$&strobe12
-meas tran dac12_20mv  find v(xadc.vdac)  at=$&strobe12
-let residue12_lsb = (hold12_20mv - dac12_20mv) / (lsb / 4)
-let wrong_codes = wrong_codes + (abs(data_above2 - 992) gt 0.5) + (abs(data_above3 - 1023) gt 0.5)
-let wrong_codes_12bit = (abs(data12_below - 0) gt 0.5) + (abs(residue12_lsb) gt 1.5)
-
 print data_300 line_300 data_20 line_20 data_511 line_511
 print data_below data_above data_top valid_in_reset gain_error_pct
-print data12_below data_above2 data12_20mv residue12_lsb data_above3
-print wrong_codes wrong_codes_12bit
+print wrong_codes
 .endc
 .end

@@ -374,5 +374,5 @@ Numbers in brackets are the review's own.
      - The mode is taken at a frame start only when two successive clocks agree, bias_en and
        boost run from spidra_ctrl to cmp, and adc12 places its endpoint line from two end
        conversions with no ideal-centre frames (149 us).
-     - The logic bench (every ordered pair of mode codes, skewed bits), adc_modes (every change
-       between the three modes with a full-scale step) and the CI time.
+     - The logic bench (every ordered pair of mode codes, skewed bits), adc_modes and
+       adc_modes12 (every change between the three modes with a full-scale step) and the CI time.

@@ -123,9 +123,9 @@ def codes(spec, output):
         error = [found[name] / 32 - code for name, code in zip(names, expected)]
         left.plot(np.array(expected) + offset, error, "o", ms=3, label=corner)
 
-        names = [f"code_{code}" for code in targets_10bit] + [f"raw_{code}" for code in targets_10bit]
-        found = figures(Path(spec) / "adc10" / corner / "run.log", names)
+        found = figures(Path(spec) / "adc10" / corner / "run.log", [f"code_{code}" for code in targets_10bit])
         line = [found[f"code_{code}"] - code for code in targets_10bit]
+        found = figures(Path(spec) / "adc10_raw" / corner / "run.log", [f"raw_{code}" for code in targets_10bit])
         raw = [found[f"raw_{code}"] - code for code in targets_10bit]
         positions = np.arange(4) + offset
         right.plot(positions, line, "o", ms=3, color=f"C{CORNERS.index(corner)}", label=corner)

@@ -347,9 +347,6 @@ The items still open are listed below. signoff/pending holds the same.
   12-bit yield of the modelled array, a stretch row, is far below 99 % for the same steps.
 - The 12-bit carries of the 30 mismatch samples at slow reach 1.86 LSB (12-bit). No row judges
   them. At 0.1 % unit mismatch an ideal three-step array reaches 88.7 % yield.
-- adc_modes covers an over-range 12-bit input below zero only; the one above full scale is in the
-  logic bench. A reset in the middle of a 12-bit frame is covered by the logic bench and the reset
-  test, not on transistors.
 - th, cmp, nol and dac_drv are not drawn. Their wiring loads are estimates (section 9), and the
   isolated p-wells' areas and ties in th and nol are estimates too.
 - The whole `make test` of 49fc000 on a clean clone took 48 minutes on 8 cores with nothing beside

@@ -737,3 +737,29 @@ frame after the endpoint frames. adc_modes lost its last 12-bit frame, the over-
 full scale, which the logic bench covers, to keep CI's time: the whole run of c502797 took 48
 minutes on 8 cores, with runs by hand beside it in its last ten minutes, and adc_modes alone 14
 minutes a corner.
+
+## 60 Whole-converter decks past the sign-off's run limit
+
+The clean-clone run of 1ba1734 took 107 minutes, adc_modes 26 to 28 minutes a corner and adc10 24 to
+26, where the run of 49fc000, with the same circuits and decks, had taken 48 minutes and 11 to 14.
+The next whole run of 1ba1734 failed the converter's sign-off (spec) after 117 minutes, with every
+planted fault caught; the part of its output that was read does not name the failed item. The
+sign-off stops a deck's run at 30 minutes unless its bench sets minutes, and a stopped run fails its
+rows. adc_modes at typ by hand on 1ba1734, beside three other decks, was stopped there.
+
+Cause: the decks' length against ngspice's rate on them. 10 us of adc_modes at typ took 87 s by
+hand, 34,118 Newton iterations over 10,328 time points (2,052 rejected), and 77 s of it loading the
+device models (rusage). KLU was slower than the default solver (30 us in 7.3 against 6.0 minutes),
+and a maximum step of 20 ns in place of 5 ns saved 6 % of the iterations and no time. adc_modes then
+held 170 us of circuit time, adc10 165 and adc12 149, and the rate of one deck varied by two to one
+between runs.
+
+Fix: adc_modes keeps the 5-bit and 10-bit frames (101.6 us) and adc_modes12 takes the changes into
+and out of 12-bit mode (122.6 us); adc10 keeps the endpoint line, the codes on it and the power
+(101 us), and adc10_raw converts the ideal centres (69.4 us). Every whole-converter deck has 90
+minutes. adc_modes12 also converts a 12-bit input above full scale, which adc_modes had left out for
+CI's time (section 59), and a 12-bit frame cut by a reset, which no transistor deck held. At typ by
+hand, four decks side by side, adc10 took 19.7 minutes, adc10_raw 13.3, adc_modes 19.1 and
+adc_modes12 27.1, with the figures of before: codes on the line 0, raw code error 4 LSB, analog
+power 7.47 uW, wrong codes 0, and in adc_modes12 no wrong result, 4095 above full scale and valid
+low through the reset.
