@@ -54,27 +54,23 @@ through d_cosim and Icarus, and taken through the kit's stock OpenROAD flow. A P
 every corner by block runs on the sign-off's own netlist, carries the records too long for
 transistors: 1000 mismatch draws over all codes and coherent sine records in both modes.
 
-Every figure of the datasheet and the table above comes from the run of `make test` on a clean
-clone of commit c502797 (48 minutes on 8 cores, with runs by hand beside it in its last ten
-minutes), except the wrong conversions of adc_modes and adc_startup, which come from `signoff sim`
-runs at the three corners of adc_startup on c284008 and of adc_modes on 5976cc2 (c284008 only
-splits its results into 10-bit and 12-bit figures), and the power by block, which comes from
-`make power` at a9e06e2. The run of c502797 ended with `signoff run signoff/dac_core.toml` in
-SIGNOFF PASS and `signoff run signoff/spidra.toml` in SIGNOFF FAIL, because adc_modes and
-adc_startup then counted their 12-bit results, judged on the 10-bit endpoint line, in the
-specification's function and startup rows, and one of each missed at fast (design notes, section
-59). The 12-bit results now count in own rows, and the clean-clone run of 49fc000 ended with
-dac_core in SIGNOFF PASS and the converter in SIGNOFF OPEN, 32 of its 37 items passed and every
-planted fault caught, in 48 minutes on 8 cores. The converter is not signed off. Every row of the
-specification is met at every corner and in its mismatch samples in the runs named.
-signoff/pending lists the rows still open: the raw code error against ideal centres, the hold node
-at the last decision at fast (1.53 LSB against 0.25 after four recorded attempts, a hold-node
-leakage of about 100 pA at 85 C from four devices, design notes section 48), the 12-bit codes at
-slow (2 LSB against 1), the model's 12-bit SNDR at fast (61.5 against 62 dB) and the first 12-bit
-result after a dead supply at fast, the last three first figures with no design attempt yet, and
-three parts of the 12-bit coverage not built. Simulator stops with a collapsed time step at the
-diode of th's isolated p-well were met again and are described in the design notes, sections 42,
-44, 45 and 49; the present isolation ties its n-well to vss.
+Every figure of the datasheet and the table above comes from the run of `make test` on a clean clone
+of commit 8be92a8 (116 minutes on 8 cores, with nothing beside it), except the power by block, which
+comes from `make power` at a9e06e2. That run ended with `signoff run signoff/dac_core.toml` in
+SIGNOFF PASS and `signoff run signoff/spidra.toml` in SIGNOFF OPEN, 32 of its 37 items passed and
+every planted fault caught. The converter is not signed off. Every row of the specification is met
+at every corner and in its mismatch samples. The whole run of 1ba1734, with the same circuits and
+longer decks, failed the converter's sign-off after 117 minutes, most likely at the sign-off's limit
+of 30 minutes for one run: adc12, unchanged since, took 33 to 35 minutes a corner in the run of
+8be92a8, where each whole-converter deck now has 90 (design notes, section 60). signoff/pending
+lists the rows still open: the raw code error against ideal centres, the hold node at the last
+decision at fast (1.53 LSB against 0.25 after four recorded attempts, a hold-node leakage of about
+100 pA at 85 C from four devices, design notes section 48), the 12-bit codes at slow (2 LSB against
+1), the model's 12-bit SNDR at fast (61.5 against 62 dB) and the first 12-bit result after a dead
+supply at fast, the last three first figures with no design attempt yet, `make crossings`, not rerun
+with the 12-bit carries, and the CI time. Simulator stops with a collapsed time step at the diode of
+th's isolated p-well were met again and are described in the design notes, sections 42, 44, 45 and
+49; the present isolation ties its n-well to vss.
 
 The six planted faults are each caught in the same run, as listed in the following table.
 

@@ -132,15 +132,12 @@ adds two clocks, so the first frame after reset tracks for 25 clocks in 10-bit m
 
 The sign-off runs every bench at three corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
 passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Every figure in this section comes from one
-run of `make test` on a clean clone of commit c502797 (48 minutes on 8 cores, with runs by hand
-beside it in its last ten minutes), except the rows of adc_modes and adc_startup, whose 12-bit
-results moved to own rows after it (design notes, section 59) and which come from `signoff sim`
-runs at the three corners of adc_startup on c284008 and of adc_modes on 5976cc2, and the power by
-block, which comes from `make power` at a9e06e2. The source column says whether a figure
-comes from the model, the schematic or the extracted layout. Benches that hold the array simulate
-dac_core as extracted from its layout (capacitance only), while th, cmp, nol and dac_drv are
-schematics with estimated wire loads (section 9). The minimum and maximum are over the three
-corners. The characteristics of the 10-bit and 5-bit modes and of the blocks are listed in the
+run of `make test` on a clean clone of commit 8be92a8 (116 minutes on 8 cores, with nothing beside
+it), except the power by block, which comes from `make power` at a9e06e2. The source column says
+whether a figure comes from the model, the schematic or the extracted layout. Benches that hold the
+array simulate dac_core as extracted from its layout (capacitance only), while th, cmp, nol and
+dac_drv are schematics with estimated wire loads (section 9). The minimum and maximum are over the
+three corners. The characteristics of the 10-bit and 5-bit modes and of the blocks are listed in the
 following table.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source, bench |
@@ -152,7 +149,7 @@ following table.
 | The same, hold-side input at 0.25 V, 30 mismatch samples at slow | 0.026 | | 0.467 | LSB | <= 1 | extracted core, dac |
 | The same, hold-side input at 0.25 V, at 1.0 V, typ (stretch) | | 0.043 | | LSB | <= 1 | extracted core, dac |
 | Code error at 31, 32, 511, 512 after endpoint removal | 0 | 0 | 1 | LSB | <= 1 | extracted core, adc10 |
-| Code error at the same codes against ideal centres | 4 | 4 | 5 | LSB | <= 1 (own row, missed) | extracted core, adc10 |
+| Code error at the same codes against ideal centres | 4 | 4 | 5 | LSB | <= 1 (own row, missed) | extracted core, adc10_raw |
 | Gain error at code 512, before endpoint removal | -4.08 | -3.44 | -3.06 | LSB | | extracted core, dac |
 | p, the model's definition | 0.296 | 0.328 | 0.328 | units | | extracted core, model |
 | Wrong 5-bit conversions of 16 at 250 kS/s | | 0 | 0 | | 0 | extracted core, adc5 |
@@ -185,7 +182,8 @@ The characteristics of the 12-bit mode are listed in the following table, in 12-
 | 12-bit DNL at 127-128 and 2047-2048, worst, comparator's hold-side input at 0.25 V | 0.121 | 0.121 | 0.408 | LSB | <= 0.6 (own row) | extracted core, dac |
 | The same, hold-side input at 0.25 V, 30 mismatch samples at slow | 0.115 | | 1.86 | LSB | none | extracted core, dac |
 | Code error at 127, 128, 2047, 2048 on the endpoint line | 1 | 1 | 2 | LSB | <= 1 (own row, missed at slow) | extracted core, adc12 |
-| Residue at the last strobe, 12-bit frame of adc_modes (20 mV) | 0.14 | 0.57 | 0.57 | LSB | <= 1.5 (own row) | extracted core, adc_modes |
+| Wrong results: changes into and out of 12-bit mode, 12-bit over-range both ways, reset in a 12-bit frame | | 0 | 0 | | 0 (own row) | extracted core, adc_modes12 |
+| Residue at the last strobe, 12-bit frame of adc_modes12 (20 mV) | 0.09 | 0.54 | 0.54 | LSB | <= 1.5 (own row) | extracted core, adc_modes12 |
 | Residue at the last strobe, first 12-bit result after a dead supply | -0.42 | -0.42 | 1.58 | LSB | <= 1.5 (own row, missed at fast) | extracted core, adc_startup |
 | Gain error against the ideal line | -0.81 | -0.81 | -0.69 | % | | extracted core, adc12 |
 | Comparator input-referred noise, boost high | 0.072 | 0.077 | 0.091 | mV rms | <= 0.10 (own row) | schematic, cmp_noise |
@@ -274,8 +272,8 @@ bias take most of it.
 
 ![Power by block](power_blocks.png)
 
-Code tests at the three corners: the sixteen 5-bit conversions of adc5 and the four 10-bit codes of
-adc10, on the endpoint line and at the ideal centres.
+Code tests at the three corners: the sixteen 5-bit conversions of adc5 and the four 10-bit codes,
+on the endpoint line (adc10) and at the ideal centres (adc10_raw).
 
 ![Code tests](code_tests.png)
 
@@ -349,6 +347,9 @@ The items still open are listed below. signoff/pending holds the same.
   them. At 0.1 % unit mismatch an ideal three-step array reaches 88.7 % yield.
 - th, cmp, nol and dac_drv are not drawn. Their wiring loads are estimates (section 9), and the
   isolated p-wells' areas and ties in th and nol are estimates too.
-- The whole `make test` of 49fc000 on a clean clone took 48 minutes on 8 cores with nothing beside
-  it, above the 30 minutes that CI aims at. It ended with dac_core in SIGNOFF PASS and the converter
-  in SIGNOFF OPEN, 32 of its 37 items passed and every planted fault caught.
+- The whole `make test` of 8be92a8 on a clean clone took 116 minutes on 8 cores with nothing beside
+  it, above the 30 minutes that CI aims at; the converter's benches took 82 minutes of it and its
+  planted faults 30. It ended with dac_core in SIGNOFF PASS and the converter in SIGNOFF OPEN,
+  32 of its 37 items passed and every planted fault caught. ngspice simulates 4 to 7 us of a
+  whole-converter deck's circuit time a minute, and adc12 took 33 to 35 minutes a corner (design
+  notes, section 60).

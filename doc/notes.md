@@ -763,3 +763,12 @@ hand, four decks side by side, adc10 took 19.7 minutes, adc10_raw 13.3, adc_mode
 adc_modes12 27.1, with the figures of before: codes on the line 0, raw code error 4 LSB, analog
 power 7.47 uW, wrong codes 0, and in adc_modes12 no wrong result, 4095 above full scale and valid
 low through the reset.
+
+The clean-clone run of 8be92a8, which holds this fix, ended in SIGNOFF OPEN with exit 0 after 116
+minutes: 82 for the converter's benches and 30 for its planted faults. Its whole-converter runs took
+12 to 35 minutes each: adc10 17 to 18, adc10_raw 12 to 15, adc_modes 17 to 18, adc_modes12 24 to 28,
+adc5 12, adc_startup 13 to 15 and adc12 33 to 35, so adc12, unchanged, would have run past the old
+limit as well. Every row's figure in that run equals the one documented from the run of c502797.
+adc_modes12 converts every result right at the three corners, and the residue of its 20 mV frame
+reads 0.54, 0.47 and 0.09 LSB (12-bit) at typ, slow and fast, where adc_modes read 0.14 to 0.57 with
+more frames before the same conversion.
