@@ -16,7 +16,7 @@ Spidra adc_modes12: 12-bit mode changes, over-range and reset
 * transition. Frames 1 to 4 are 12-bit, 5-bit, 12-bit and 10-bit, and each
 * change of mode comes with a full-scale step of the input, which arrives just
 * after the last strobe of the frame before. Frame 5 is 12-bit and is cut by a
-* reset in its twelfth microsecond, in the middle of its search, and frame 6,
+* reset 12.025 us after it starts, in the middle of its search, and frame 6,
 * 12-bit, starts at the third edge after the release. In a 12-bit frame the
 * last trial is strobed when clock 95 falls.
 .param t10=16u t5=4u t12=24u t0=875n tck=250n
