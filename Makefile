@@ -79,7 +79,7 @@ test: model-test measure-test kit-rules
 # Block benches at the corner crossings, outside CI
 # ---------------------------------------------------------------------------
 CROSSINGS := ss_cold_high,ff_hot_low,tt_passives_wcs,tt_passives_bcs,ss_cap_bcs,ff_cap_wcs
-CROSS_BENCHES := th cmp_noise cmp_decide cmp_hyst dac
+CROSS_BENCHES := th cmp_noise cmp_decide cmp_hyst dac dac12
 
 # The sim exits non-zero when a row is missed or a run fails; the table lists
 # both, and the script stops on any line of the output that it cannot read.

@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -34,6 +35,7 @@ SINE_CYCLES_12 = 251
 TARGET_YIELD_PCT = 99.0
 AREA_STEPS = 12
 NGSPICE_MINUTES = 20
+DECKS_AT_ONCE = 4
 MISMATCH_LIBRARY = "ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
@@ -207,16 +209,45 @@ def measure(runner, environment):
         raise BenchError(f"kit mismatch library: {error}") from None
     coefficient = model.read_mismatch_coefficient(library)
 
-    # unit and hold capacitance at the corner
-    deck, names = capacitance_deck(runner, (unit_side, unit_side), hold_size)
-    capacitance = runner.run("capacitance", deck, names)
+    # The decks are written first, the longest first, and run side by side with
+    # one ngspice thread each.
+    decks = {}
+
+    # Three-step levels in two runs, the 12-bit carries and a 16C step in each step
+    # over code 0. The first code after the operating point reads its cleared step
+    # about 80 uV above every later code 0 at typ, since no trial precedes it, so
+    # each run starts with a lead-in code that is left out.
+    codes_carries = [LEAD_IN_CODE] + list(CARRY_CODES_12)
+    codes_steps = [LEAD_IN_CODE, 0] + list(PARAMETER_CODES_12)
+    decks["levels_12bit"] = three_step_deck(runner, codes_carries)
+    decks["steps_12bit"] = three_step_deck(runner, codes_steps)
+
+    # comparator noise, the cmp_noise bench itself
+    decks["noise"] = (runner.deck((ROOT / "benches" / "cmp_noise.sp").read_text()),
+                      ["input_noise_mv", "input_noise_boost_mv"])
 
     # levels: the carries, then the parameter code
-    codes = list(CARRY_CODES) + [PARAMETER_CODE]
-    deck, names = level_deck(runner, codes)
-    levels = runner.run("levels", deck, names)
-    first = {code: levels[f"first_{index}"] for index, code in enumerate(codes)}
-    second = {code: levels[f"second_{index}"] for index, code in enumerate(codes)}
+    codes_10bit = list(CARRY_CODES) + [PARAMETER_CODE]
+    decks["levels"] = level_deck(runner, codes_10bit)
+
+    # unit and hold capacitance at the corner
+    decks["capacitance"] = capacitance_deck(runner, (unit_side, unit_side), hold_size)
+
+    # hold pedestal and drift at three inputs
+    th_deck = (ROOT / "benches" / "th.sp").read_text()
+    for index, vsample in enumerate(SAMPLE_INPUTS):
+        decks[f"hold_{index}"] = (runner.deck(th_deck, {"vsample": vsample, "vafter": 0}),
+                                  ["held", "later"])
+
+    with ThreadPoolExecutor(max_workers=DECKS_AT_ONCE) as pool:
+        futures = {name: pool.submit(runner.run, name, text, names)
+                   for name, (text, names) in decks.items()}
+        runs = {name: future.result() for name, future in futures.items()}
+
+    capacitance = runs["capacitance"]
+    levels = runs["levels"]
+    first = {code: levels[f"first_{index}"] for index, code in enumerate(codes_10bit)}
+    second = {code: levels[f"second_{index}"] for index, code in enumerate(codes_10bit)}
 
     vref = float(environment["SIGNOFF_VREF"])
     unit = capacitance["unit_f"]
@@ -227,15 +258,12 @@ def measure(runner, environment):
     total = vref * msb_group / step
     held = (second[PARAMETER_CODE] - second[0]) / step
 
-    # Three-step levels: a lead-in code, the 12-bit carries, then a 16C step in each
-    # step. The first code after the operating point reads its cleared step about
-    # 80 uV above every later code 0 at typ, since no trial precedes it, so it is
-    # run and left out.
-    codes = [LEAD_IN_CODE] + list(CARRY_CODES_12) + list(PARAMETER_CODES_12)
-    deck, names = three_step_deck(runner, codes)
-    steps = runner.run("levels_12bit", deck, names)
-    level = {code: [steps[f"{kind}_{index}"] for kind in ("first", "second", "third")]
-             for index, code in enumerate(codes) if index > 0}
+    def three_step_levels(run, codes):
+        return {code: [run[f"{kind}_{index}"] for kind in ("first", "second", "third")]
+                for index, code in enumerate(codes) if index > 0}
+
+    carries = three_step_levels(runs["levels_12bit"], codes_carries)
+    level = three_step_levels(runs["steps_12bit"], codes_steps)
     rises = [level[2][0] - level[0][0], level[64][1] - level[0][1], level[2112][2] - level[64][2]]
     if min(rises) <= 0:
         raise BenchError(f"a 16C step of the three-step run did not rise ({min(rises):.3g} V)")
@@ -244,18 +272,12 @@ def measure(runner, environment):
     step_offsets = [level[0][0], level[0][1] - step_held[0] * level[0][0],
                     level[0][2] - step_held[1] * level[0][1]]
 
-    # hold pedestal and drift at three inputs
-    th_deck = (ROOT / "benches" / "th.sp").read_text()
     pedestal, droop = [], []
     for index, vsample in enumerate(SAMPLE_INPUTS):
-        deck = runner.deck(th_deck, {"vsample": vsample, "vafter": 0})
-        hold = runner.run(f"hold_{index}", deck, ["held", "later"])
+        hold = runs[f"hold_{index}"]
         pedestal.append(hold["held"] - vsample)
         droop.append((hold["later"] - hold["held"]) / 10e-6)
-
-    # comparator noise, the cmp_noise bench itself
-    noise_deck = runner.deck((ROOT / "benches" / "cmp_noise.sp").read_text())
-    noise = runner.run("noise", noise_deck, ["input_noise_mv", "input_noise_boost_mv"])
+    noise = runs["noise"]
 
     parameters = {
         "vref_v":                   vref,
@@ -281,7 +303,7 @@ def measure(runner, environment):
         "step_offset_v":            step_offsets,
     }
     transistor = {code: second[code] for code in CARRY_CODES}
-    transistor_12bit = {code: level[code][2] for code in CARRY_CODES_12}
+    transistor_12bit = {code: carries[code][2] for code in CARRY_CODES_12}
     return parameters, transistor, transistor_12bit
 
 
