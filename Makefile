@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/spidra.toml
 VVP     := build/rtl/spidra_cosim.vvp
 
-.PHONY: all rtl demo logic-test measure-test model-test test signoff crossings clean
+.PHONY: all rtl demo logic-test measure-test model-test test signoff crossings mismatch-12bit clean
 
 all: rtl layout
 
@@ -90,6 +90,15 @@ crossings: rtl layout
 	    '$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0' \
 	    > build/crossings.md
 	mv build/crossings.md doc/crossings.md
+
+# ---------------------------------------------------------------------------
+# 12-bit carries with mismatch, outside CI
+# ---------------------------------------------------------------------------
+# dac12 at slow with 30 fixed-seed samples, as carry_dnl_mismatch runs dac. No
+# row limits the samples, so the sim's exit status is written after its output.
+mismatch-12bit: layout
+	$(SIGNOFF) sim $(CONFIG) dac12 --corner slow --samples 30 --out build/mismatch12 \
+	    > build/mismatch12.txt; echo "signoff sim exit status $$?" >> build/mismatch12.txt
 
 # ---------------------------------------------------------------------------
 # Datasheet curves, outside CI

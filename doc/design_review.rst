@@ -224,12 +224,12 @@ array was drawn. The faults found are listed in the following table.
      - serious
      - codes_10bit takes its inputs on the converter's own endpoint line, found in the same run,
        as the specification takes every error, and the raw error is printed beside it. The drawn
-       array does not keep the plan's budget of p <= 0.15 and q - c <= 0.006. The dac bench
+       array does not keep the plan's budget of p <= 0.15 and q - c <= 0.006. The dac12 bench
        gives p = 0.29 to 0.32 and q - c = 0.016 to 0.021 under the model's definitions with the
        wider comparator pair and the route estimates (0.16 to 0.20 and 0.013 to 0.019 before the
        pair was widened). p only moves the gain, and the code rows on the endpoint line are met.
      - codes_10bit and the own row codes_10bit_raw (``adc10``, open), carry_dnl on the extracted
-       core (``dac``, both configurations), and the dac bench's p_model and q_minus_c_model.
+       core (``dac``, both configurations), and the dac12 bench's p_model and q_minus_c_model.
    * - 21
      - The first circuit had no stability or start-up row, though the preamplifier's load is a
        positive-feedback loop and the hold-gate pump starts from a dead supply.
@@ -266,10 +266,10 @@ brackets are the review's own.
        budget, while row 20 said the drawn array kept it and the pending reason quoted the dac
        bench's own p of 0.11 to 0.14, which counts 1C's bottom-plate coupling as unit capacitance.
      - serious
-     - The dac bench prints p and q - c under the model's definitions (p_model, q_minus_c_model)
-       beside its own estimates, from the cleared step of code 16 and the group capacitances of a
-       second core, and row 20 and the pending reason of codes_10bit_raw state them.
-     - ``dac`` at every corner.
+     - The dac12 bench prints p and q - c under the model's definitions (p_model, q_minus_c_model)
+       from the cleared step of code 16 and the group capacitances of a second core, the dac bench
+       prints its own estimates, and row 20 and the pending reason of codes_10bit_raw state them.
+     - ``dac`` and ``dac12`` at every corner.
    * - 24 (16)
      - cmp, nol and dac_drv carried no route capacitance, and the top only the clock's.
      - serious
@@ -364,8 +364,8 @@ Numbers in brackets are the review's own.
      - S2's gate goes to a local rail of about -0.15 V while Ct is held (a pump in nol, its NMOS
        devices in an isolated p-well), and Ct was sized from the dac bench's three-step carries
        at slow and fast, 10 um by 10.065 um (notes 56 to 58).
-     - Own rows carry_dnl_12bit and s2_rail_stress at every corner, the 10-bit carry rows in
-       both configurations, and model_match_12bit.
+     - Own rows carry_dnl_12bit and s2_rail_stress (``dac12``) at every corner, the 10-bit carry
+       rows in both configurations, and model_match_12bit.
    * - 32 (23)
      - A mode change from 01 to 10 whose bits arrive apart could insert a 5-bit frame, the plan
        had no port for a logic-controlled comparator bias, and an adc12 deck that mirrored adc10

@@ -102,6 +102,7 @@ The commands are listed below.
     make demo        # four 10-bit conversions of the whole converter at typ, a few minutes
     make logic-test  # the logic bench and reset test, as the sign-off runs them
     make crossings   # block benches at the corner crossings, writes doc/crossings.md
+    make mismatch-12bit  # dac12's 12-bit carries in 30 mismatch samples at slow
     make power       # analog power by block at the typical corner
     make plots       # renews the datasheet's curves from the last sign-off and power runs
     make picture     # renews doc/dac_core.png from the drawn GDS

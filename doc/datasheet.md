@@ -226,7 +226,7 @@ comparator load gives Ctot from the cleared step of word 16, h from the shared s
 b1 and b2 from code 0. The three th runs at 0.05, 0.25 and 0.45 V give the pedestal and the drift
 over a conversion, and the cmp_noise bench gives the comparator noise. The same DAC run, with the
 comparator's other input at 0.25 V, holds codes 0, 31, 32, 511, 512 and 1023, whose transistor carry
-DNL is the figure that the model must match. The parameters of the three corners are listed in the
+DNL is the figure that the model must match. The model bench runs its decks four at a time. The parameters of the three corners are listed in the
 following table, in units of one array unit.
 
 | Parameter | typ | slow | fast |
@@ -241,14 +241,16 @@ following table, in units of one array unit.
 
 The 12-bit model builds every level in three steps, V0 = Vref sum(F C)/T0 + b0 and Vk = Vref sum(W
 C)/Tk + hk V(k-1) + bk for k = 1 and 2, with the totals, held ratios and offsets of each step
-taken from a three-step run of the same DAC deck with the comparator's input at the reference. It
+taken from a three-step run of the same DAC deck with the comparator's input at the reference,
+which holds code 0 and the 16C step of each step. A second three-step run holds the 12-bit carries
+that the model must match. It
 converts with the 13 trials of section 4 at the 12-bit strobe times, with the boosted comparator
 noise. Ct enters with its own drawn area, 10 um by 10.065 um.
 
 The model's p leaves the bottom-plate wiring out, because that wiring moves with the plates and
-adds to the group weights. The dac bench prints the same p and q - c (p_model and q_minus_c_model)
-beside its own estimate from the step of code 32 alone, which counts the wiring in the unit and so
-is smaller (0.18 to 0.24). p is twice the plan's budget of 0.15, mostly the gate of the
+adds to the group weights. The dac12 bench prints the same p and q - c (p_model and
+q_minus_c_model), and the dac bench its own estimate from the step of code 32 alone (p_est), which
+counts the wiring in the unit and so is smaller (0.18 to 0.24). p is twice the plan's budget of 0.15, mostly the gate of the
 comparator's wider input device on vdac (8.8 fF of Cgd alone) and the core's 14.5 fF to vss. It
 moves only the gain, which the endpoint line removes.
 
