@@ -225,9 +225,10 @@ array was drawn. The faults found are listed in the following table.
      - codes_10bit takes its inputs on the converter's own endpoint line, found in the same run,
        as the specification takes every error, and the raw error is printed beside it. The drawn
        array does not keep the plan's budget of p <= 0.15 and q - c <= 0.006. The dac12 bench
-       gives p = 0.29 to 0.32 and q - c = 0.016 to 0.021 under the model's definitions with the
-       wider comparator pair and the route estimates (0.16 to 0.20 and 0.013 to 0.019 before the
-       pair was widened). p only moves the gain, and the code rows on the endpoint line are met.
+       gives p = 0.30 to 0.33 and q - c = 0.026 to 0.028 under the model's definitions with the
+       wider comparator pair, the route estimates and the present Ct (0.16 to 0.20 and 0.013 to
+       0.019 before the pair was widened). p only moves the gain, and the code rows on the
+       endpoint line are met.
      - codes_10bit and the own row codes_10bit_raw (``adc10``, open), carry_dnl on the extracted
        core (``dac``, both configurations), and the dac12 bench's p_model and q_minus_c_model.
    * - 21

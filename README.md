@@ -27,8 +27,8 @@ from the runs named in section 1. The datasheet,
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
 | Resolution, rate | | 10 bits at 62.5 kS/s, 12 bits at 41.7 kS/s, 5 bits at 250 kS/s | | | | |
-| DNL at the carries 31-32 and 511-512, comparator's hold-side input at 0.25 V | 0.029 | 0.029 | 0.092 | LSB | <= 0.6 | extracted core |
-| The same, 30 mismatch samples at slow | 0.026 | | 0.467 | LSB | <= 1 | extracted core |
+| DNL at the carries 31-32 and 511-512, comparator's hold-side input at 0.25 V | 0.029 | 0.029 | 0.093 | LSB | <= 0.6 | extracted core |
+| The same, 30 mismatch samples at slow | 0.028 | | 0.467 | LSB | <= 1 | extracted core |
 | 12-bit DNL at the carries 127-128 and 2047-2048, hold-side input at 0.25 V | 0.121 | 0.121 | 0.408 | LSB (12-bit) | <= 0.6 (own) | extracted core |
 | Code error at 31, 32, 511, 512 on the endpoint line | 0 | 0 | 1 | LSB | <= 1 | extracted core |
 | 12-bit code error at 127, 128, 2047, 2048 on the endpoint line | 1 | 1 | 2 | LSB (12-bit) | <= 1 (own, open) | extracted core |
@@ -40,7 +40,7 @@ from the runs named in section 1. The datasheet,
 | Analog power, 10-bit and 12-bit mode, typ | | 7.47 and 15.9 | | uW | <= 10 and <= 20 (own) | extracted core |
 | Logic power, 10-bit mode, typ | | 7.84 | | uW | <= 8 (own) | routed netlist |
 | Model SNDR, 10-bit and 12-bit | 58.4 and 61.5 | 59.1 and 63.9 | 59.3 and 64.8 | dB | >= 56 and >= 62 dB (own, open at fast) | model |
-| Model yield, 10-bit and 12-bit (1000 draws at 1.08 V) | 100 and 0 % | 100 and 0.6 % | 100 and 31.4 % | | >= 99 %, 12-bit stretch | model |
+| Model yield, 10-bit and 12-bit (1000 draws at 1.08 V) | 100 and 0 % | 100 and 0.8 % | 100 and 31.4 % | | >= 99 %, 12-bit stretch | model |
 | Open: raw code error against ideal centres | 4 | 4 | 5 | LSB | <= 1 (own) | extracted core |
 | Drawn core area | | 14024 | | um2 | | layout |
 
@@ -55,14 +55,14 @@ every corner by block runs on the sign-off's own netlist, carries the records to
 transistors: 1000 mismatch draws over all codes and coherent sine records in both modes.
 
 Every figure of the datasheet and the table above comes from the run of `make test` on a clean clone
-of commit 8be92a8 (116 minutes on 8 cores, with nothing beside it), except the power by block, which
-comes from `make power` at a9e06e2. That run ended with `signoff run signoff/dac_core.toml` in
-SIGNOFF PASS and `signoff run signoff/spidra.toml` in SIGNOFF OPEN, 32 of its 37 items passed and
-every planted fault caught. The converter is not signed off. Every row of the specification is met
-at every corner and in its mismatch samples. The whole run of 1ba1734, with the same circuits and
-longer decks, failed the converter's sign-off after 117 minutes, most likely at the sign-off's limit
-of 30 minutes for one run: adc12, unchanged since, took 33 to 35 minutes a corner in the run of
-8be92a8, where each whole-converter deck now has 90 (design notes, section 60). signoff/pending
+of commit b28ff58 (93 minutes on 8 cores, with nothing beside it), except the power by block, which
+comes from `make power` at a9e06e2, and the 12-bit carries with mismatch, which come from `make
+mismatch-12bit` at 9ddfb49. That run ended with `signoff run signoff/dac_core.toml` in SIGNOFF PASS
+and `signoff run signoff/spidra.toml` in SIGNOFF OPEN, 32 of its 37 items passed and every planted
+fault caught. The converter is not signed off. Every row of the specification is met at every corner
+and in its mismatch samples. The same run of 8be92a8 had taken 116 minutes, and CI's own run of that
+tree did not finish within its two hours. The DAC's mismatch samples now simulate the two-step codes
+alone, and the model bench runs its decks side by side (design notes, section 61). signoff/pending
 lists the rows still open: the raw code error against ideal centres, the hold node at the last
 decision at fast (1.53 LSB against 0.25 after four recorded attempts, a hold-node leakage of about
 100 pA at 85 C from four devices, design notes section 48), the 12-bit codes at slow (2 LSB against

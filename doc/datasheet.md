@@ -132,8 +132,9 @@ adds two clocks, so the first frame after reset tracks for 25 clocks in 10-bit m
 
 The sign-off runs every bench at three corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
 passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Every figure in this section comes from one
-run of `make test` on a clean clone of commit 8be92a8 (116 minutes on 8 cores, with nothing beside
-it), except the power by block, which comes from `make power` at a9e06e2. The source column says
+run of `make test` on a clean clone of commit b28ff58 (93 minutes on 8 cores, with nothing beside
+it), except the power by block, which comes from `make power` at a9e06e2, and the 12-bit carries
+with mismatch, which come from `make mismatch-12bit` at 9ddfb49. The source column says
 whether a figure comes from the model, the schematic or the extracted layout. Benches that hold the
 array simulate dac_core as extracted from its layout (capacitance only), while th, cmp, nol and
 dac_drv are schematics with estimated wire loads (section 9). The minimum and maximum are over the
@@ -145,12 +146,12 @@ following table.
 | Resolution | | 10, 12 or 5 | | bits | | |
 | Conversion rate, 10-bit, 12-bit and 5-bit | | 62.5, 41.7 and 250 | | kS/s | | |
 | Input range | 0 | | 0.5 | V | | |
-| DNL at 31-32 and 511-512, worst, comparator's hold-side input at 0.25 V | 0.029 | 0.029 | 0.092 | LSB | <= 0.6 | extracted core, dac |
-| The same, hold-side input at 0.25 V, 30 mismatch samples at slow | 0.026 | | 0.467 | LSB | <= 1 | extracted core, dac |
-| The same, hold-side input at 0.25 V, at 1.0 V, typ (stretch) | | 0.043 | | LSB | <= 1 | extracted core, dac |
+| DNL at 31-32 and 511-512, worst, comparator's hold-side input at 0.25 V | 0.029 | 0.029 | 0.093 | LSB | <= 0.6 | extracted core, dac |
+| The same, hold-side input at 0.25 V, 30 mismatch samples at slow | 0.028 | | 0.467 | LSB | <= 1 | extracted core, dac |
+| The same, hold-side input at 0.25 V, at 1.0 V, typ (stretch) | | 0.044 | | LSB | <= 1 | extracted core, dac |
 | Code error at 31, 32, 511, 512 after endpoint removal | 0 | 0 | 1 | LSB | <= 1 | extracted core, adc10 |
 | Code error at the same codes against ideal centres | 4 | 4 | 5 | LSB | <= 1 (own row, missed) | extracted core, adc10_raw |
-| Gain error at code 512, before endpoint removal | -4.08 | -3.44 | -3.06 | LSB | | extracted core, dac |
+| Gain error at code 512, before endpoint removal | -4.07 | -3.44 | -3.06 | LSB | | extracted core, dac |
 | p, the model's definition | 0.296 | 0.328 | 0.328 | units | | extracted core, model |
 | Wrong 5-bit conversions of 16 at 250 kS/s | | 0 | 0 | | 0 | extracted core, adc5 |
 | Wrong 5-bit and 10-bit conversions, mode changes, over-range, reset | | 0 | 0 | | 0 | extracted core, adc_modes |
@@ -168,7 +169,7 @@ following table.
 | Hold pedestal at 0.25 V | -0.172 | -0.156 | -0.099 | LSB | | schematic, th |
 | Hold node movement at the last decision | 0.159 | 0.203 | 1.534 | LSB | <= 0.25 (own row, missed at fast) | schematic, th_kick |
 | Largest vdd - vneg on the hold-gate rail | 1.275 | 1.420 | 1.546 | V | <= 1.6 (own row) | schematic, th |
-| Largest vdd - vneg on the S2 gate rail | 1.271 | 1.414 | 1.545 | V | <= 1.6 (own row) | schematic, dac |
+| Largest vdd - vneg on the S2 gate rail | 1.271 | 1.414 | 1.545 | V | <= 1.6 (own row) | schematic, dac12 |
 | Analog power, 10-bit mode, from vdd and vref | 4.67 | 7.47 | 14.16 | uW | <= 20 and <= 10 (own row) at typ | extracted core, adc10 |
 | Logic power at 4 MHz, 10-bit mode, typ, routed netlist | | 7.84 | | uW | <= 8 (own row) | flow |
 | Model carry DNL against the transistors, hold-side input at 0.25 V | 0.079 | 0.114 | 0.114 | LSB | <= 0.2 | model, model |
@@ -179,8 +180,8 @@ The characteristics of the 12-bit mode are listed in the following table, in 12-
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source, bench |
 |---|---|---|---|---|---|---|
-| 12-bit DNL at 127-128 and 2047-2048, worst, comparator's hold-side input at 0.25 V | 0.121 | 0.121 | 0.408 | LSB | <= 0.6 (own row) | extracted core, dac |
-| The same, hold-side input at 0.25 V, 30 mismatch samples at slow | 0.115 | | 1.86 | LSB | none | extracted core, dac |
+| 12-bit DNL at 127-128 and 2047-2048, worst, comparator's hold-side input at 0.25 V | 0.121 | 0.121 | 0.408 | LSB | <= 0.6 (own row) | extracted core, dac12 |
+| The same, hold-side input at 0.25 V, 30 mismatch samples at slow | 0.115 | | 1.86 | LSB | none | extracted core, dac12 |
 | Code error at 127, 128, 2047, 2048 on the endpoint line | 1 | 1 | 2 | LSB | <= 1 (own row, missed at slow) | extracted core, adc12 |
 | Wrong results: changes into and out of 12-bit mode, 12-bit over-range both ways, reset in a 12-bit frame | | 0 | 0 | | 0 (own row) | extracted core, adc_modes12 |
 | Residue at the last strobe, 12-bit frame of adc_modes12 (20 mV) | 0.09 | 0.54 | 0.54 | LSB | <= 1.5 (own row) | extracted core, adc_modes12 |
@@ -189,8 +190,8 @@ The characteristics of the 12-bit mode are listed in the following table, in 12-
 | Comparator input-referred noise, boost high | 0.072 | 0.077 | 0.091 | mV rms | <= 0.10 (own row) | schematic, cmp_noise |
 | Analog power, 12-bit mode, from vdd and vref | 9.07 | 15.93 | 32.16 | uW | <= 20 at typ (own row) | extracted core, adc12 |
 | Model carry DNL against the transistors, hold-side input at 0.5 V | 0.048 | 0.048 | 0.117 | LSB | <= 0.2 (own row) | model, model |
-| Model SNDR, -0.5 dBFS sine | 61.52 | 63.87 | 64.83 | dB | >= 62 (own row, missed at fast) | model, model |
-| Model yield, 1000 draws at 1.08 V (stretch) | 0 | 0.6 | 31.4 | % | >= 99 | model, model |
+| Model SNDR, -0.5 dBFS sine | 61.51 | 63.87 | 64.83 | dB | >= 62 (own row, missed at fast) | model, model |
+| Model yield, 1000 draws at 1.08 V (stretch) | 0 | 0.8 | 31.4 | % | >= 99 | model, model |
 | Model yield of an ideal three-step array, same draws | | 88.7 | | % | | model, model |
 | Unit area for 99 % on an ideal array | | 290 | | um2 | | model, model |
 
@@ -236,7 +237,7 @@ following table, in units of one array unit.
 | q - c, held charge beyond Ct | 0.0282 | 0.0268 | 0.0263 |
 | c, ct_top to vdac wiring | 0.0108 | 0.0099 | 0.0120 |
 | p of the compared 12-bit step, tail on | 0.234 | 0.209 | 0.281 |
-| q - c of 12-bit steps 1 and 2 | 0.0245, 0.0246 | 0.0235, 0.0236 | 0.0262, 0.0232 |
+| q - c of 12-bit steps 1 and 2 | 0.0244, 0.0246 | 0.0233, 0.0237 | 0.0261, 0.0231 |
 | hold drift over a 12-bit conversion at 0.25 V, 12-bit LSB | 0.15 | 0.03 | 2.64 |
 
 The 12-bit model builds every level in three steps, V0 = Vref sum(F C)/T0 + b0 and Vk = Vref sum(W
@@ -247,11 +248,11 @@ that the model must match. It
 converts with the 13 trials of section 4 at the 12-bit strobe times, with the boosted comparator
 noise. Ct enters with its own drawn area, 10 um by 10.065 um.
 
-The model's p leaves the bottom-plate wiring out, because that wiring moves with the plates and
-adds to the group weights. The dac12 bench prints the same p and q - c (p_model and
-q_minus_c_model), and the dac bench its own estimate from the step of code 32 alone (p_est), which
-counts the wiring in the unit and so is smaller (0.18 to 0.24). p is twice the plan's budget of 0.15, mostly the gate of the
-comparator's wider input device on vdac (8.8 fF of Cgd alone) and the core's 14.5 fF to vss. It
+The model's p leaves the bottom-plate wiring out, because that wiring moves with the plates and adds
+to the group weights. The dac12 bench prints the same p and q - c (p_model and q_minus_c_model), and
+the dac bench its own estimate from the step of code 32 alone (p_est), which counts the wiring in
+the unit and so is smaller (0.19 to 0.25). p is twice the plan's budget of 0.15, mostly the gate of
+the comparator's wider input device on vdac (8.8 fF of Cgd alone) and the core's 14.5 fF to vss. It
 moves only the gain, which the endpoint line removes.
 
 ## 7 Curves
@@ -345,13 +346,14 @@ The items still open are listed below. signoff/pending holds the same.
   no design attempt yet. The model's 12-bit INL (section 7) steps by up to 1.3 LSB at multiples of 512 codes,
   the groups' bottom-plate wiring to vdac, and the hold drift at fast adds to the SNDR's loss. The
   12-bit yield of the modelled array, a stretch row, is far below 99 % for the same steps.
-- The 12-bit carries of the 30 mismatch samples at slow reach 1.86 LSB (12-bit). No row judges
-  them. At 0.1 % unit mismatch an ideal three-step array reaches 88.7 % yield.
+- The 12-bit carries of the 30 mismatch samples at slow reach 1.86 LSB (12-bit) in `make
+  mismatch-12bit`, which CI does not run. No row judges them. At 0.1 % unit mismatch an ideal
+  three-step array reaches 88.7 % yield.
 - th, cmp, nol and dac_drv are not drawn. Their wiring loads are estimates (section 9), and the
   isolated p-wells' areas and ties in th and nol are estimates too.
-- The whole `make test` of 8be92a8 on a clean clone took 116 minutes on 8 cores with nothing beside
-  it, above the 30 minutes that CI aims at; the converter's benches took 82 minutes of it and its
-  planted faults 30. It ended with dac_core in SIGNOFF PASS and the converter in SIGNOFF OPEN,
-  32 of its 37 items passed and every planted fault caught. ngspice simulates 4 to 7 us of a
-  whole-converter deck's circuit time a minute, and adc12 took 33 to 35 minutes a corner (design
-  notes, section 60).
+- The whole `make test` of b28ff58 on a clean clone took 93 minutes on 8 cores with nothing beside
+  it, above the 30 minutes that CI aims at. The converter's benches took 79 minutes of it and its
+  planted faults 12. It ended with dac_core in SIGNOFF PASS and the converter in SIGNOFF OPEN, 32 of
+  its 37 items passed and every planted fault caught. The benches keep the 8 cores busy, and most of
+  their time goes to the whole-converter decks, which ngspice simulates at 4 to 7 us of circuit time
+  a minute. adc12 took 34 to 37 minutes a corner (design notes, sections 60 and 61).

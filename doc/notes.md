@@ -772,3 +772,32 @@ limit as well. Every row's figure in that run equals the one documented from the
 adc_modes12 converts every result right at the three corners, and the residue of its 20 mV frame
 reads 0.54, 0.47 and 0.09 LSB (12-bit) at typ, slow and fast, where adc_modes read 0.14 to 0.57 with
 more frames before the same conversion.
+
+## 61 CI past its time limit
+
+CI's own run of the tree of 8be92a8 did not finish within its two hours, where the same `make test`
+on a clean clone here had taken 116 minutes: 82 for the converter's benches and 30 for its planted
+faults. The benches kept the 8 cores busy, and their runs added up to about 630 CPU minutes. The dac
+bench, which the 30 mismatch samples at slow and the 1.0 V stretch row also run, simulated the whole
+step sequence of 16.15 us, while its rows read only the first 6.15 us. Its 34 runs took 110 CPU
+minutes. The faults' 30 minutes were the model bench under hold_gate_to_ground at three corners, one
+after another, 9.4 minutes each with its seven decks run one at a time: 257 s for the three-step
+levels (0.5 ns maximum step), 149 s for cmp_noise, 62 s for the two-step levels, 56 s for th, and
+40 s of model arithmetic.
+
+Fix: dac ends after code 1023 (6.15 us). dac12 runs the whole sequence at the three corners, and
+prints code 16's step ratios, the 12-bit carries and the S2 rail, with the figures of before. The
+12-bit carries of the mismatch samples are now `make mismatch-12bit`, outside CI. The model bench
+writes its decks first and runs four at a time, one ngspice thread each, and its three-step levels
+are two runs, the 12-bit carries and the 16C steps over their own code 0. The shorter dac run moved
+the 10-bit carries by up to 0.0023 LSB, where the circuit and the stimulus are the same and only the
+run's end time and saved vectors differ. The split three-step run moved the model's 12-bit step
+ratios by under 1 %, its 12-bit SNDR by under 0.01 dB, and its 12-bit yield at typ, 1.08 V from 0.6
+to 0.8 %.
+
+The clean-clone run of b28ff58, which holds this fix, took 93 minutes: 79 for the benches and 12 for
+the faults, where the model bench took 3.8 to 4 minutes a corner. The dac runs took 6 minutes in
+place of 16. The benches' time fell by only 3 minutes, because adc12 started 36 minutes into the run,
+after the benches of every locked row, and took 34 to 37 minutes a corner. th_kick, 11 minutes a
+corner, started last, 68 minutes in. Its row now comes before the short benches' rows, since the
+sign-off starts benches in the order of their rows.
