@@ -55,7 +55,7 @@ every corner by block runs on the sign-off's own netlist, carries the records to
 transistors: 1000 mismatch draws over all codes and coherent sine records in both modes.
 
 Every figure of the datasheet and the table above comes from the run of `make test` on a clean clone
-of commit b28ff58 (93 minutes on 8 cores, with nothing beside it), except the power by block, which
+of commit fe226d9 (78 minutes on 8 cores, with nothing beside it), except the power by block, which
 comes from `make power` at a9e06e2, and the 12-bit carries with mismatch, which come from `make
 mismatch-12bit` at 9ddfb49. That run ended with `signoff run signoff/dac_core.toml` in SIGNOFF PASS
 and `signoff run signoff/spidra.toml` in SIGNOFF OPEN, 32 of its 37 items passed and every planted

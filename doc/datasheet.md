@@ -132,7 +132,7 @@ adds two clocks, so the first frame after reset tracks for 25 clocks in 10-bit m
 
 The sign-off runs every bench at three corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
 passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Every figure in this section comes from one
-run of `make test` on a clean clone of commit b28ff58 (93 minutes on 8 cores, with nothing beside
+run of `make test` on a clean clone of commit fe226d9 (78 minutes on 8 cores, with nothing beside
 it), except the power by block, which comes from `make power` at a9e06e2, and the 12-bit carries
 with mismatch, which come from `make mismatch-12bit` at 9ddfb49. The source column says
 whether a figure comes from the model, the schematic or the extracted layout. Benches that hold the
@@ -351,9 +351,9 @@ The items still open are listed below. signoff/pending holds the same.
   three-step array reaches 88.7 % yield.
 - th, cmp, nol and dac_drv are not drawn. Their wiring loads are estimates (section 9), and the
   isolated p-wells' areas and ties in th and nol are estimates too.
-- The whole `make test` of b28ff58 on a clean clone took 93 minutes on 8 cores with nothing beside
-  it, above the 30 minutes that CI aims at. The converter's benches took 79 minutes of it and its
-  planted faults 12. It ended with dac_core in SIGNOFF PASS and the converter in SIGNOFF OPEN, 32 of
+- The whole `make test` of fe226d9 on a clean clone took 78 minutes on 8 cores with nothing beside
+  it, above the 30 minutes that CI aims at. The converter's benches took 67 minutes of it and its
+  planted faults 9. It ended with dac_core in SIGNOFF PASS and the converter in SIGNOFF OPEN, 32 of
   its 37 items passed and every planted fault caught. The benches keep the 8 cores busy, and most of
   their time goes to the whole-converter decks, which ngspice simulates at 4 to 7 us of circuit time
-  a minute. adc12 took 34 to 37 minutes a corner (design notes, sections 60 and 61).
+  a minute. adc12 took 26 to 30 minutes a corner (design notes, sections 60 and 61).

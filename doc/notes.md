@@ -800,4 +800,6 @@ the faults, where the model bench took 3.8 to 4 minutes a corner. The dac runs t
 place of 16. The benches' time fell by only 3 minutes, because adc12 started 36 minutes into the run,
 after the benches of every locked row, and took 34 to 37 minutes a corner. th_kick, 11 minutes a
 corner, started last, 68 minutes in. Its row now comes before the short benches' rows, since the
-sign-off starts benches in the order of their rows.
+sign-off starts benches in the order of their rows. The clean-clone run of fe226d9, with that order,
+took 78 minutes: 67 for the benches and 9 for the faults, with every figure of the run of b28ff58.
+adc12 started 32 minutes in and took 26 to 30 minutes a corner.
